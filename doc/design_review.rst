@@ -1,0 +1,117 @@
+Design review
+=============
+
+Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
+
+At present the repository holds the ``leyden`` generator package with the ``mos`` and ``guard_ring`` generators, four sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py`` with its ``guard_ring_deleted`` fault, and the timing records in ``runs/``. R10 and R15 are therefore the only rows with an entry.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The switched-capacitor CMFB leaves the outputs without a DC path, so an operating point puts them near a rail and ``ota_dc`` reads a meaningless gain.
+     - serious
+     - ``ota_dc`` is a clocked transient at 3.2 MHz. A servo in the bench steps the differential output over about 11 levels from -0.5 V to +0.5 V, and the gain is taken from end-of-phase-2 samples with reltol at or below 1e-6 and vntol at or below 1e-9.
+     - Not built yet: the OTA and ``ota_dc``. The plan requires ``ota_dc`` at tt within 1 dB of gm Rout from the operating point, and 1/(1 - alpha) from ``integrator_tran`` within 30 % of the ``ota_dc`` gain at 0 V.
+   * - R2
+     - A settling reference taken from a second, slower pass has another history. An earlier OLE decision can flip, and the figure then reads about 100 %.
+     - serious
+     - Settling is measured within the one run. Two designated periods hold phi2 and phi2d for ten phase lengths, and the bench prints their decisions as 0 or 1 figures.
+     - Not built yet: ``integrator_tran``. The plan requires the tt figure to agree within 10 % with exp(-t/tau) fitted to the same phase-2 waveform, and a copy of the bench with the OTA bias lowered just past the limit to read above 0.1 %.
+   * - R3
+     - Transmission gates that pass a level near mid-rail reach hundreds of kOhm at ss, -40 C and 1.62 V, and miss the 0.1 % settling there.
+     - serious, checked
+     - No switch that must settle within one phase passes a level between about 0.7 V and 1.1 V. The input and zero-decision switches are bootstrapped, and the Cs OTA-plate switches are pfets at vcmi (1.2 V).
+     - Not built yet: ``switch_tg``, ``switch_boot`` and the switch bench. The plan requires the on-resistance against the passed level at tt, at ss 125 C and at ss -40 C 1.62 V, with 7 R Cs under 140 ns for each accuracy switch, and the integrator's shortest bench at the same crossing.
+   * - R4
+     - A calibration impulse of 2Vref is cancelled by the first OLE, and one of Vref puts its lines where decimation removes them, so P_Q no longer depends on the coefficients.
+     - serious, checked
+     - The impulse height is not a simple fraction of 2Vref. The study starts at about 0.31 V.
+     - Not built yet: the behavioural modulator and calibration. The plan requires a model test on the Table I case in which the finite-difference gradient at the start clearly exceeds its own noise and the calibration ends within one LSB of the analog alpha and beta.
+   * - R5
+     - A 10 kHz tone at -40 dBFS can leave the first OLE idle, and the dynamic range then does not depend on the calibration.
+     - serious, checked
+     - The dynamic range is measured with a -40 dBFS tone near 2 kHz after at least 5/(1 - alpha) settling samples, with the fitted offset applied at the first input.
+     - Not built yet: the behavioural modulator. The plan requires a model test that the first OLE fires in the measured window and that the calibrated and uncalibrated figures differ on the Table I case.
+   * - R6
+     - With the gradient sign reversed, clipping at one can return the uncalibrated coefficients and let the fault pass, and without clipping the run overflows to NaN, which is a crash and not a catch.
+     - serious, checked
+     - The descent starts at the code corner farthest from the fitted alpha and beta and clips to the code range at every iteration. Saturation is logged, and the dynamic range comes from the descent's own result.
+     - Not built yet: the calibration and the ``gradient_sign`` fault. The plan requires a model test that the dynamic range at the far corner is below 70 dB on the Table I case, and the fault to fail ``spec:dynamic_range`` on its figure.
+   * - R7
+     - Halving the cascode length costs only 3 dB to 6 dB of gain, so an OTA with a large margin still passes the 55 dB row.
+     - serious
+     - The design is not weakened to catch the fault. The halved and clean cases are measured at the worst corner and sample, and a miss is listed in ``signoff/pending`` with both figures.
+     - Not built yet: the OTA and the ``ota_cascode_half_length`` fault. The plan requires that [[fault]] entry, run alone.
+   * - R8
+     - The constant-gm current rises about 3.6 times at 125 C and 1.62 V with low resistance (ff and ss), a crossing that the CI corners never reach.
+     - serious
+     - The bias-scaled current stays at or below 60 uA at tt. Both crossings run outside CI, and a miss is kept as a row or listed.
+     - Not built yet: the bias and ``integrator_tran``. The plan requires ``integrator_tran`` at ff and at ss, each at 125 C, 1.62 V and low resistance.
+   * - R9
+     - A conventional one-bit loop with the NTF (1 - z^-1)^3 is unstable, so a simulated test against equation (4) can never pass.
+     - serious
+     - Equation (4) is compared with the linear model within 0.1 dB, and the mixed-mode model with unit coefficients, no noise and Q2 bypassed with 76.7 dB within 1 dB.
+     - Not built yet: the behavioural modulator. The plan requires both model tests and a copy with a wrong NTF order that must fail.
+   * - R10
+     - A second settling pass, a long calibration and a gradient fault that repeats every ``integrator_tran`` run take 60 to 80 minutes on 2 cores.
+     - serious
+     - The integrator bench makes one pass of about 16 periods and the Numba build is cached. One run of each bench is timed on the machine before its budget is fixed, and each bench's wall time is printed in the CI log.
+     - Partly. ``runs/`` records the wall times of CI and signoff with the core count. The whole CI run with every bench and fault, which must end within 45 minutes on 2 cores, is not measured yet because the benches do not exist.
+   * - R11
+     - At a MIM pitch of 4.9 um, a via2 tab outside the capm leaves less than the capm.11 spacing to the next unit, so inner units cannot be connected.
+     - serious
+     - The pitch is at least 5.15 um, derived in the rules table from capm.8, capm.11, the via2 size and the met3 enclosure.
+     - Not built yet: ``mim_array``. The plan requires a tcltest of the pitch and signoff drc on both sizes of the ``mim_array`` sample cells.
+   * - R12
+     - The folded cascode's noise factor and the truncation in Q2 leave only 1 dB to 2 dB of margin at ss, 125 C and low capacitance.
+     - minor
+     - The model injects 11kT/Cs at the corner's temperature with Cs from the extracted netlist, and the study chooses Cs with at least 2 dB of margin (12 units to start).
+     - Not built yet: the behavioural modulator and the noise bench. The plan requires the dynamic range printed with and without the injected noise, and the stretch noise row once the noise bench exists.
+   * - R13
+     - Every switch is open at t = 0, so the CMFB and summing nodes start floating and take 9 to 28 periods to settle, longer than the warm-up before the fit.
+     - serious
+     - The deck sets ``.ic`` on the outputs, summing nodes and labelled CMFB nodes (without uic), sizes the warm-up from the measured convergence and prints the output common-mode error at the first fitted period, which must be at most 1 mV.
+     - Not built yet: ``integrator_tran``. The plan requires a start-up run from each rail at ss and ff that converges before the fit window.
+   * - R14
+     - With the top sources below the tail current, a folding node collapses while the OTA slews and the output slews on the small branch current.
+     - minor
+     - Each top source carries at least 1.2 times the tail current, counted in the current budget.
+     - Not built yet: the OTA and ``integrator_tran``. The plan requires ``integrator_tran`` at the crossings.
+   * - R15
+     - A fault patch that stops the build proves nothing (a 7-unit Cf refused by ``mim_array``), and the ring-closure check cannot see a deleted ring nested inside another ring of its kind.
+     - minor
+     - The Cf patch disconnects one unit in the layout script and leaves it drawn, so LVS sees 7 units against 8. The ring fault is planted on a cell with exactly one ring.
+     - Ring fault: the ``guard_ring_deleted`` [[fault]] entry in ``signoff/library.toml``, which runs the ring-closure check on ``mos_n1`` with its one guard ring deleted. Cf fault: not built yet (``mim_array``). The plan requires the ``cf_short_unit`` [[fault]] entry, run alone, to fail LVS rather than the build.
+
+Second review
+-------------
+
+A second review of the plan (issue 7) raised three more cases. None of the parts they concern is built yet, so each case was checked with the shortest run available. The first case was checked by hand, the second with the script ``benches/review/gain_drop_levels.py`` and the third with the ideal-element deck ``benches/review/reference_sign.sp``. The commands and their output are in ``runs/second_review.md``. All three cases held, and the table gives the fix for each.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - No row limits the OLE threshold error. An over threshold of 0.62 V lets y + x = 0.6 V pass undetected, outside the 0.55 V range that the OTA is designed for. A threshold of 0.40 V makes the designated up step fire and move the output by only -0.1 V, and the wrong decision is printed without a limit.
+     - A bench measures both OLE thresholds at every corner, crossing and mismatch sample and fails when either is more than 50 mV from its nominal value. ``integrator_tran`` fails when a designated period makes another decision than the one intended (none for both designated steps).
+     - Not built yet: the OLE, its threshold bench and ``integrator_tran``.
+   * - 2
+     - The 11 levels of ``ota_dc`` take the edge gain between 0.4 V and 0.5 V, so a gain that falls with the square of the output reports about 1.92 % for a true 2.4 % drop and passes the 2 % row (``gain_drop_levels.py`` run in ``runs/second_review.md``).
+     - ``ota_dc`` adds levels 10 mV either side of -0.5 V, 0 V and +0.5 V and takes the edge and centre gains from those close pairs.
+     - Not built yet: the OTA and ``ota_dc``.
+   * - 3
+     - The crossed reference connection for 'over' adds 2Vref instead of subtracting it. With x = 0.3 V the output moved by +1.3 V where the plan's equation needs -0.7 V (``reference_sign.sp`` run in ``runs/second_review.md``), and renaming the outputs cannot repair it.
+     - For 'over' the inp plate goes to vrefp and the inn plate to vrefn (straight), for 'under' the connection is crossed, and for no decision both plates go to vcm.
+     - Not built yet: the integrator top cell and ``integrator_tran``. The hand comparison of alpha and beta at tt must find beta near +1, which catches the swapped sign. ``benches/review/reference_sign.sp`` checks the connection on ideal elements only.

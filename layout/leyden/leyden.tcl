@@ -1,0 +1,11 @@
+# Leyden cells generator package
+
+namespace eval leyden {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules options draw mos guard_ring} {
+    source [file join $leyden::home $part.tcl]
+}
+
+package provide leyden 0.1

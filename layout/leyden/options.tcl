@@ -1,0 +1,111 @@
+# Option handling
+
+# Parse "-name value" pairs against a spec of {name {kind default range}}.
+# kind is um, int, enum, point or box; a default of {} makes the option
+# required. Every value is checked before the caller draws anything.
+proc leyden::parse_options {caller spec arguments} {
+    set accepted [lmap name [dict keys $spec] {string cat - $name}]
+    set values [dict create]
+
+    # Read the pairs
+    set count [llength $arguments]
+    for {set i 0} {$i < $count} {incr i 2} {
+        set flag [lindex $arguments $i]
+        set name [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ![dict exists $spec $name]} {
+            error "$caller: unknown option '$flag' (accepted: [join $accepted { }])"
+        }
+        if {$i + 1 >= $count} {
+            error "$caller: option $flag needs a value ([describe [dict get $spec $name]])"
+        }
+        dict set values $name [lindex $arguments [expr {$i + 1}]]
+    }
+
+    # Check each value, or take its default
+    set result [dict create]
+    dict for {name entry} $spec {
+        lassign $entry kind default range
+        if {[dict exists $values $name]} {
+            set value [dict get $values $name]
+        } elseif {$default ne ""} {
+            set value $default
+        } else {
+            error "$caller: option -$name is required ([describe $entry])"
+        }
+        dict set result $name [check_value $caller $name $entry $value]
+    }
+    return $result
+}
+
+# Text of an option's accepted range
+proc leyden::describe {entry} {
+    variable grid_um
+    lassign $entry kind default range
+    switch -- $kind {
+        um    { return "[lindex $range 0] to [lindex $range 1] um on the $grid_um um grid" }
+        int   { return "an integer from [lindex $range 0] to [lindex $range 1]" }
+        enum  { return "one of [join $range {, }]" }
+        point { return "x y in um on the $grid_um um grid" }
+        box   { return "x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
+    }
+    error "leyden: option kind '$kind' is unknown"
+}
+
+proc leyden::check_value {caller name entry value} {
+    lassign $entry kind default range
+    set accepted [describe $entry]
+    switch -- $kind {
+        um {
+            set length [on_grid $caller $name $value $accepted]
+            lassign $range low high
+            if {$length < $low - 1e-9 || $length > $high + 1e-9} {
+                error "$caller: option -$name: $value is outside the accepted range ($accepted)"
+            }
+            return $length
+        }
+        int {
+            if {![string is integer -strict $value]} {
+                error "$caller: option -$name: '$value' is not an integer ($accepted)"
+            }
+            lassign $range low high
+            if {$value < $low || $value > $high} {
+                error "$caller: option -$name: $value is outside the accepted range ($accepted)"
+            }
+            return [expr {int($value)}]
+        }
+        enum {
+            if {$value ni $range} {
+                error "$caller: option -$name: '$value' is not accepted ($accepted)"
+            }
+            return $value
+        }
+        point - box {
+            set size [expr {$kind eq "point" ? 2 : 4}]
+            if {[catch {llength $value} length] || $length != $size} {
+                error "$caller: option -$name: '$value' is not $accepted"
+            }
+            set lengths [lmap item $value {on_grid $caller $name $item $accepted}]
+            if {$kind eq "box"} {
+                lassign $lengths x0 y0 x1 y1
+                if {$x1 <= $x0 || $y1 <= $y0} {
+                    error "$caller: option -$name: '$value' is empty or reversed ($accepted)"
+                }
+            }
+            return $lengths
+        }
+    }
+    error "leyden: option kind '$kind' is unknown"
+}
+
+# Check that a value is a length on the grid, and return it
+proc leyden::on_grid {caller name value accepted} {
+    variable grid_um
+    if {![string is double -strict $value]} {
+        error "$caller: option -$name: '$value' is not a length in um ($accepted)"
+    }
+    set steps [expr {$value / $grid_um}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$caller: option -$name: $value is off the $grid_um um grid ($accepted)"
+    }
+    return [expr {round($steps) * $grid_um}]
+}

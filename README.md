@@ -1,0 +1,98 @@
+# Leyden cells
+
+Leyden cells is a SKY130 layout library written as Magic Tcl generators. It is proved on one real block, the first mixed-mode integrator of a single-bit third-order delta-sigma modulator with its overload estimator, comparators, OTA and bias. Every layout and netlist is built from source, and every cell is judged on its extracted netlist over the corners.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| Magic | runs the generators and writes the layouts |
+| xschem | netlists the schematics for LVS |
+| ngspice | runs the benches |
+| Netgen | matches layouts against schematics inside `signoff` |
+| KLayout and its Python module (`klayout`) | runs the ring-closure check and the kit's DRC deck inside `signoff` |
+| `signoff` | the project's sign-off, which judges DRC, LVS, extraction and the specification |
+| GNU make, patch, Python 3 | drive the build and the tests |
+
+`PDK_ROOT` must point at the folder that holds the `sky130A` kit. xschem needs a `.xschem` folder under your `HOME`, which the build makes if it is missing.
+
+`signoff` is a tool that this project needs and does not contain. It prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the configuration is not signed off yet.
+
+## Building and testing
+
+Run this to build every layout and netlist from source and run `signoff run` on every configuration:
+
+    make
+
+Run this to run the unit tests and the ring-closure check first, and then the same sign-off:
+
+    make test
+
+`make` stops with an error when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what the build uses, runs `make test` with an empty `HOME`, and prints the pending list at the end.
+
+Everything generated goes to `build/`, which is never committed. You can build parts on their own:
+
+| Target | Builds |
+|---|---|
+| `make layouts` | `build/mag/CELL.mag` and `build/gds/CELL.gds` for every cell |
+| `make netlists` | `build/netlist/CELL.spice` for every cell, in the form LVS wants |
+| `make unit` | the generator tests (tcltest inside Magic) and the Python tests |
+| `make check-rings` | the ring-closure check on every library cell |
+| `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
+
+## Configurations
+
+| Configuration | Judges |
+|---|---|
+| `signoff/library.toml` | the sample cells of every generator, their DRC, LVS and extraction, the library benches, and the faults that guard the library |
+| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`) |
+
+The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
+
+## Generators
+
+The generators form the Tcl package `leyden` in `layout/leyden/`. Load it in a Magic session and call a generator with named options. Every length is in um on the 5 nm grid.
+
+    lappend auto_path layout
+    package require leyden
+    leyden::cell_begin my_cell
+    set device [leyden::mos -type nfet -w 1.0 -l 0.15 -nf 4]
+    set ring [leyden::guard_ring -kind p -box [dict get $device bbox]]
+    leyden::cell_end my_cell
+
+Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a met1 box for each pin). An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
+
+| Generator | Options | Draws |
+|---|---|---|
+| `mos` | `-type nfet\|pfet`, `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 100), `-origin {x y}` | one nfet_01v8 or pfet_01v8 with shared diffusion, the source strap below the diffusion, the drain strap above it and the gate contact row on top; a pfet gets its own nwell |
+| `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, at least 0.27), `-width` (at least 0.23) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
+
+Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
+
+## Adding a cell
+
+A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic in `schematic/CELL.sch` and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it.
+
+## Own checks
+
+The ring-closure check (`checks/ring_closure.py`) reads a GDS with KLayout and fails when a transistor gate is not enclosed by a closed tap ring of its kind (p-tap around an nfet, n-tap in an nwell around a pfet), or when a ring has a gap. Run it as
+
+    python3 checks/ring_closure.py build/gds/mos_n1.gds
+
+The faults in `tests/faults/` are deliberate test bugs. `signoff run` plants each in a copy of the project and checks that a check or test that passes without it fails with it.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| `layout/leyden/` | the generator package |
+| `layout/cells/` | one script per cell |
+| `sizing/` | Tcl sizing files, read by the layout scripts and by xschem |
+| `schematic/` | xschem schematics |
+| `benches/` | ngspice decks for sign-off and own testbenches |
+| `checks/` | own layout checks |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | unit tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` |
+| `doc/` | the design review table and other documents |
+| `runs/` | short reports of measured runs |
+| `build/` | everything generated, never committed |
