@@ -17,7 +17,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings signoff clean
+.PHONY: all test layouts netlists unit check-rings signoff clean time-ngspice
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -73,3 +73,12 @@ signoff: layouts netlists
 
 clean:
 	rm -rf build
+
+# Time one small transient on the kit's combined model library
+time-ngspice:
+	@mkdir -p build/timing
+	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/timing/models.spice
+	@cp benches/timing/inverter_tran.sp build/timing/
+	@cd build/timing && start=$$(date +%s%N) && ngspice -b inverter_tran.sp > inverter_tran.log 2>&1; status=$$?; \
+		grep -E '^delay_ns =' inverter_tran.log; \
+		echo "wall time of ngspice inverter_tran: $$(( ($$(date +%s%N) - start) / 1000000 )) ms on $$(nproc) cores"; exit $$status

@@ -25,7 +25,7 @@ proc leyden::paint_rect {layer x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "leyden: empty $layer rectangle $x0 $y0 $x1 $y1"
     }
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+    box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
     paint $layer
 }
 
@@ -45,7 +45,7 @@ proc leyden::union {a b} {
 # Label a pin on metal and make it a port
 proc leyden::label_pin {name layer box} {
     lassign $box x0 y0 x1 y1
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make
 }
@@ -55,8 +55,8 @@ proc leyden::cell_begin {name} {
     snap internal
     load $name -silent
     select top cell
-    delete
-    box 0 0 0 0
+    erase *
+    select clear
 }
 
 # Save the cell as .mag and write its GDS into the build folder

@@ -14,7 +14,7 @@ proc leyden_test::fresh {name} {
 
 # Paint types under a box given in um
 proc leyden_test::layers_at {x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
     select area
     set found [lindex [what -list] 0]
     select clear
@@ -33,7 +33,7 @@ proc leyden_test::all_layers {} {
 # Bounding box of the whole cell in um
 proc leyden_test::cell_bbox {} {
     select top cell
-    set box [lmap v [box values] {expr {$v * 0.005}}]
+    set box [lmap v [box values] {expr {$v * $leyden::grid_um}}]
     select clear
     return [lmap v $box {format %.3f $v}]
 }

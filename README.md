@@ -39,6 +39,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make unit` | the generator tests (tcltest inside Magic) and the Python tests |
 | `make check-rings` | the ring-closure check on every library cell |
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
+| `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
 
 ## Configurations
 
