@@ -23,11 +23,7 @@ proc leyden_test::layers_at {x0 y0 x1 y1} {
 
 # Paint types anywhere in the cell
 proc leyden_test::all_layers {} {
-    select top cell
-    select area
-    set found [lindex [what -list] 0]
-    select clear
-    return $found
+    return [layers_at {*}[cell_bbox]]
 }
 
 # Bounding box of the whole cell in um
