@@ -1,0 +1,28 @@
+# Measured run times
+
+These wall times start the budgets of the plan's Build and CI section (design review R10). Each row names the command that made it. The machine has an Intel Xeon processor at 2.00 GHz with 8 cores. The 2-core rows were pinned with `taskset -c 0,1`, so `nproc` reported 2.
+
+## CI and sign-off
+
+Measured on 2026-12-21 on a clean clone of main at commit "Share the layer probe in the generator tests".
+
+| Run | Command | Cores | Wall time |
+|---|---|---|---|
+| Whole CI | `taskset -c 0,1 ./.ci/run` | 2 | 37 s |
+| Whole CI | `./.ci/run` (first commit) | 8 | 36 s |
+| Library sign-off, inside that CI run | `signoff run signoff/library.toml` | 2 | 14 s |
+| Integrator sign-off, inside that CI run | `signoff run signoff/integrator.toml` | 2 | 2 s |
+
+The library run covers drc, lvs and pex of the four `mos` sample cells, the `mos_dc` bench at three corners and the `guard_ring_deleted` fault. The integrator run only finds its benches and layouts missing, so its time says nothing yet about the block's budget.
+
+## One ngspice transient
+
+`make time-ngspice` runs `benches/timing/inverter_tran.sp` (four inverters of nfet_01v8 and pfet_01v8, a 50 fF load, 10 periods at 3.2 MHz with a 0.05 ns step) with one thread on `libs.tech/combined/sky130.lib.spice` at tt. It printed `delay_ns = 0.259109`.
+
+| Run | Cores | Wall time |
+|---|---|---|
+| `taskset -c 0,1 make time-ngspice`, first | 2 | 13.8 s |
+| `taskset -c 0,1 make time-ngspice`, second | 2 | 11.2 s |
+| the same deck with `op` in place of `tran`, twice | 2 | 9.7 s and 9.6 s |
+
+About 9.6 s of each run goes to reading the model library, so a bench that starts ngspice once per corner and sample pays that time on every run. The transient itself took about 2 s to 4 s.
