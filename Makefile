@@ -9,7 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab
+GATELESS_CELLS := mim_csf mim_ab
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)
@@ -58,9 +59,10 @@ unit: layouts
 	@echo "unittest: own checks"
 	@$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# Ring-closure check on every library cell
+# Ring-closure check on every library cell; cells without transistors may have no gate
 check-rings: layouts
-	@$(PYTHON) checks/ring_closure.py $(LIBRARY_CELLS:%=build/gds/%.gds)
+	@$(PYTHON) checks/ring_closure.py $(patsubst %,build/gds/%.gds,$(filter-out $(GATELESS_CELLS),$(LIBRARY_CELLS)))
+	@$(PYTHON) checks/ring_closure.py --min-gates 0 $(GATELESS_CELLS:%=build/gds/%.gds)
 
 # Sign-off of every configuration; each verdict is printed, and a FAIL or
 # ERROR on any of them fails the target after all have run

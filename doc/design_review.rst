@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos`` and ``guard_ring`` generators, four sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py`` with its ``guard_ring_deleted`` fault, and the timing records in ``runs/``. R10 and R15 are therefore the only rows with an entry.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring`` and ``mim_array`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio`` bench, and the timing records in ``runs/``. R10, R11, R12 and R15 are therefore the only rows with an entry.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -68,12 +68,12 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - At a MIM pitch of 4.9 um, a via2 tab outside the capm leaves less than the capm.11 spacing to the next unit, so inner units cannot be connected.
      - serious
      - The pitch is at least 5.15 um, derived in the rules table from capm.8, capm.11, the via2 size and the met3 enclosure.
-     - Not built yet: ``mim_array``. The plan requires a tcltest of the pitch and signoff drc on both sizes of the ``mim_array`` sample cells.
+     - The tcltests ``mim-pitch-unit_3.4``, ``mim-pitch-unit_4.0`` and ``mim-pitch-drawn`` in ``tests/leyden/mim_array.test`` check the pitch (5.15 um by 4.88 um for a 3.4 um unit, from ``leyden::mim_pitch`` in the rules table), and signoff drc passes on both sample arrays, ``mim_csf`` (3.4 um units) and ``mim_ab`` (4.0 um units), in both of the kit's decks.
    * - R12
      - The folded cascode's noise factor and the truncation in Q2 leave only 1 dB to 2 dB of margin at ss, 125 C and low capacitance.
      - minor
      - The model injects 11kT/Cs at the corner's temperature with Cs from the extracted netlist, and the study chooses Cs with at least 2 dB of margin (12 units to start).
-     - Not built yet: the behavioural modulator and the noise bench. The plan requires the dynamic range printed with and without the injected noise, and the stretch noise row once the noise bench exists.
+     - Partly. The sample array ``mim_csf`` realises Cs and Cf of both halves at 12 units each, and the row ``mim_unit_cap`` of ``signoff/library.toml`` measures 26.45 fF a unit at tt, 317.4 fF a capacitor with its wiring (``runs/mim_array.md``). Not built yet: the behavioural modulator and the noise bench. The plan requires the dynamic range printed with and without the injected noise, and the stretch noise row once the noise bench exists.
    * - R13
      - Every switch is open at t = 0, so the CMFB and summing nodes start floating and take 9 to 28 periods to settle, longer than the warm-up before the fit.
      - serious
@@ -88,7 +88,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - A fault patch that stops the build proves nothing (a 7-unit Cf refused by ``mim_array``), and the ring-closure check cannot see a deleted ring nested inside another ring of its kind.
      - minor
      - The Cf patch disconnects one unit in the layout script and leaves it drawn, so LVS sees 7 units against 8. The ring fault is planted on a cell with exactly one ring.
-     - Ring fault: the ``guard_ring_deleted`` [[fault]] entry in ``signoff/library.toml``, which runs the ring-closure check on ``mos_n1`` with its one guard ring deleted. Cf fault: not built yet (``mim_array``). The plan requires the ``cf_short_unit`` [[fault]] entry, run alone, to fail LVS rather than the build.
+     - Ring fault: the ``guard_ring_deleted`` [[fault]] entry in ``signoff/library.toml``, which runs the ring-closure check on ``mos_n1`` with its one guard ring deleted. Cf fault: the ``cf_short_unit`` [[fault]] entry, which cuts the bottom-plate via2 of one ``cfp`` unit of ``mim_csf`` in its layout script and leaves the unit drawn. The generator still runs, and the planted copy fails on the lvs item (5 capacitors in the layout against 4 in the schematic, with one bottom plate on a net of its own).
 
 Second review
 -------------

@@ -7,3 +7,22 @@ array set lib {
     n4,w  1.0   n4,l  0.5   n4,nf 4
     p4,w  1.0   p4,l  0.35  p4,nf 4
 }
+
+# MIM array samples: unit side in um, capacitors with their unit counts, and
+# pattern rows from the top (letters A, B, ... in the order of the caps)
+array set mim {
+    csf,unit    3.4
+    csf,caps    {cfp 12 csp 12 csn 12 cfn 12}
+    csf,pattern {DCDCDC BABABA ABABAB CDCDCD ABABAB CDCDCD DCDCDC BABABA}
+    ab,unit     4.0
+    ab,caps     {ca 4 cb 4}
+    ab,pattern  {ABBA BAAB}
+}
+
+# Dummy units of the ring around each array
+foreach key {csf ab} {
+    set rows [llength $mim($key,pattern)]
+    set columns [string length [lindex $mim($key,pattern) 0]]
+    set mim($key,dummies) [expr {2 * ($rows + $columns) + 4}]
+}
+unset key rows columns

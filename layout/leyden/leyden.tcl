@@ -4,7 +4,7 @@ namespace eval leyden {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules options draw mos guard_ring} {
+foreach part {rules options draw mos guard_ring mim_array} {
     source [file join $leyden::home $part.tcl]
 }
 

@@ -46,6 +46,8 @@ proc leyden::describe {entry} {
         int   { return "an integer from [lindex $range 0] to [lindex $range 1]" }
         enum  { return "one of [join $range {, }]" }
         point { return "x y in um on the $grid_um um grid" }
+        caps  { return "name and unit count pairs for two or more capacitors, names of letters, digits and _, counts from 1 to 1000" }
+        rows  { return "one or more rows of capacitor letters, top row first" }
         box   { return "x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
     }
     error "leyden: option kind '$kind' is unknown"
@@ -76,6 +78,28 @@ proc leyden::check_value {caller name entry value} {
         enum {
             if {$value ni $range} {
                 error "$caller: option -$name: '$value' is not accepted ($accepted)"
+            }
+            return $value
+        }
+        caps {
+            if {[catch {dict size $value} size] || $size < 2 || $size * 2 != [llength $value]} {
+                error "$caller: option -$name: '$value' is not $accepted"
+            }
+            dict for {cap units} $value {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cap] || ![string is integer -strict $units] || $units < 1 || $units > 1000} {
+                    error "$caller: option -$name: '$cap $units' is not accepted ($accepted)"
+                }
+            }
+            return $value
+        }
+        rows {
+            if {[catch {llength $value} length] || $length < 1} {
+                error "$caller: option -$name: '$value' is not accepted ($accepted)"
+            }
+            foreach row $value {
+                if {![regexp {^[A-Z]+$} $row]} {
+                    error "$caller: option -$name: row '$row' is not accepted ($accepted)"
+                }
             }
             return $value
         }

@@ -42,7 +42,41 @@ namespace eval leyden {
         m1.4        0.03 \
         m1.5        0.06 \
         m1.6        0.083 \
+        via.1a      0.15 \
+        via.2       0.17 \
+        via.4a      0.055 \
+        via.5a      0.085 \
+        m2.1        0.14 \
+        m2.2        0.14 \
+        m2.4        0.055 \
+        m2.5        0.085 \
+        via2.1a     0.2 \
+        via2.2      0.2 \
+        via2.4      0.04 \
+        via2.4a     0.085 \
+        m3.1        0.3 \
+        m3.2        0.3 \
+        m3.4        0.065 \
+        via3.1      0.2 \
+        via3.2      0.2 \
+        via3.4      0.06 \
+        via3.5      0.09 \
+        m4.1        0.3 \
+        m4.2        0.3 \
+        m4.3        0.065 \
+        m4.5b       0.4 \
+        capm.1      1.0 \
+        capm.2a     0.84 \
+        capm.3      0.14 \
+        capm.4      0.14 \
+        capm.5      0.14 \
+        capm.8      0.14 \
+        capm.11     1.34 \
     ]
+
+    # capm.11 is kept at 1.34 um, the spacing that the kit's Magic rules
+    # check between a MIM and unrelated metal3; the kit's KLayout deck asks
+    # for less, and signoff runs both.
 
     # Device ranges of the kit's 1.8 V transistors (per-finger width)
     variable devices [dict create \
@@ -69,4 +103,50 @@ proc leyden::rule_grid {name} {
 proc leyden::device {type key} {
     variable devices
     return [dict get $devices $type $key]
+}
+
+# Magic draws via1, via2 and via3 as the cut grown by its lower metal's
+# enclosure, so these contact sizes and the enclosures beyond them are
+# derived here from the kit's values.
+proc leyden::contact_size {via} {
+    switch -- $via {
+        via1 { return [expr {[rule_grid via.1a] + 2 * [rule_grid via.4a]}] }
+        via2 { return [expr {[rule_grid via2.1a] + 2 * [rule_grid via2.4]}] }
+        via3 { return [expr {[rule_grid via3.1] + 2 * [rule_grid via3.4]}] }
+    }
+    error "leyden: no contact size for '$via'"
+}
+
+# Bottom-plate tab of a MIM unit beyond its capm edge: via2 kept capm.8
+# from the capm, the via2 cut and the met3 enclosure of the cut
+proc leyden::mim_tab {} {
+    return [expr {[rule_grid capm.8] + [rule_grid via2.1a] + [rule_grid m3.4]}]
+}
+
+# Width of a top-plate track: a via2 contact with its met3 enclosure, so a
+# met3 stub of the same width can carry the via2 at the track's bus
+proc leyden::mim_track {} {
+    return [expr {[contact_size via2] + 2 * ([rule_grid m3.4] - [rule_grid via2.4])}]
+}
+
+# Inset of the top-plate contact and its met4 from the capm edge, deep
+# enough that the met4 stays under the 3 um of the wide-metal rule
+proc leyden::mim_inset {unit} {
+    variable grid_um
+    set least [expr {[rule_grid capm.4] - [rule_grid via3.4]}]
+    set wide [expr {round(3.0 / $grid_um)}]
+    set narrow [expr {int(ceil(($unit + 2 - ($wide - 1)) / 2.0))}]
+    return [expr {max($least, $narrow)}]
+}
+
+# Unit pitch in grid steps for a capm of the given side (grid steps).
+# Across the tabs: capm, tab and capm.11 to the next capm. Between rows:
+# capm, the capm.3 plate enclosure and capm.11, or the room for two
+# top-plate tracks between the met4 of the units, whichever is more. Both
+# are rounded up to an even count so that unit centres lie on the grid.
+proc leyden::mim_pitch {unit} {
+    set px [expr {$unit + [mim_tab] + [rule_grid capm.11]}]
+    set gap [expr {3 * [rule_grid m4.2] + 2 * [mim_track] - 2 * ([mim_inset $unit] - 1)}]
+    set py [expr {max($unit + [rule_grid capm.3] + [rule_grid capm.11], $unit + $gap)}]
+    return [list [expr {$px + $px % 2}] [expr {$py + $py % 2}]]
 }

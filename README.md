@@ -67,8 +67,11 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 |---|---|---|
 | `mos` | `-type nfet\|pfet`, `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 100), `-origin {x y}` | one nfet_01v8 or pfet_01v8 with shared diffusion, the source strap below the diffusion, the drain strap above it and the gate contact row on top; a pfet gets its own nwell |
 | `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, at least 0.27), `-width` (at least 0.23) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
+| `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
+
+The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
 ## Adding a cell
 
@@ -76,7 +79,7 @@ A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic in `s
 
 ## Own checks
 
-The ring-closure check (`checks/ring_closure.py`) reads a GDS with KLayout and fails when a transistor gate is not enclosed by a closed tap ring of its kind (p-tap around an nfet, n-tap in an nwell around a pfet), or when a ring has a gap. Run it as
+The ring-closure check (`checks/ring_closure.py`) reads a GDS with KLayout and fails when a transistor gate is not enclosed by a closed tap ring of its kind (p-tap around an nfet, n-tap in an nwell around a pfet), or when a ring has a gap. It also fails on a layout with no gate, unless you pass `--min-gates 0` for a cell without transistors. Run it as
 
     python3 checks/ring_closure.py build/gds/mos_n1.gds
 
