@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab pair_1row pair_2row mirror_4to3 mirror_3to1
 GATELESS_CELLS := mim_csf mim_ab
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
@@ -18,7 +18,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings signoff clean time-ngspice
+.PHONY: all test layouts netlists unit check-rings signoff clean time-ngspice hand-mirror
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -84,3 +84,11 @@ time-ngspice:
 	@cd build/timing && start=$$(date +%s%N) && ngspice -b inverter_tran.sp > inverter_tran.log 2>&1; status=$$?; \
 		grep -E '^delay_ns =' inverter_tran.log; \
 		echo "wall time of ngspice inverter_tran: $$(( ($$(date +%s%N) - start) / 1000000 )) ms on $$(nproc) cores"; exit $$status
+
+# Output resistance of mirror_4to3 from its operating point, for the hand comparison
+hand-mirror: build/netlist/mirror_4to3.spice
+	@mkdir -p build/hand
+	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/hand/models.spice
+	@cp benches/hand/mirror_rout.sp build/netlist/mirror_4to3.spice build/hand/
+	@cd build/hand && ngspice -b mirror_rout.sp > mirror_rout.log 2>&1; status=$$?; \
+		grep -E '^[a-z_]+ = ' mirror_rout.log; exit $$status

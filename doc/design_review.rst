@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring`` and ``mim_array`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio`` bench, and the timing records in ``runs/``. R10, R11, R12 and R15 are therefore the only rows with an entry.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair`` and ``pmos_mirror`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc`` and ``mirror_dc`` benches, and the timing records in ``runs/``. R10, R11, R12 and R15 are therefore the only rows with an entry.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -83,7 +83,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - With the top sources below the tail current, a folding node collapses while the OTA slews and the output slews on the small branch current.
      - minor
      - Each top source carries at least 1.2 times the tail current, counted in the current budget.
-     - Not built yet: the OTA and ``integrator_tran``. The plan requires ``integrator_tran`` at the crossings.
+     - Not built yet: the OTA and ``integrator_tran``. The plan requires ``integrator_tran`` at the crossings. The ratio itself can be drawn: the sample ``mirror_4to3`` makes 4/3 from whole units, and the row ``mirror_4to3_ratio`` of ``signoff/library.toml`` measures its output against 4/3 of the reference at every corner.
    * - R15
      - A fault patch that stops the build proves nothing (a 7-unit Cf refused by ``mim_array``), and the ring-closure check cannot see a deleted ring nested inside another ring of its kind.
      - minor

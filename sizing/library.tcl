@@ -26,3 +26,17 @@ foreach key {csf ab} {
     set mim($key,dummies) [expr {2 * ($rows + $columns) + 4}]
 }
 unset key rows columns
+
+# Input-pair samples: per-finger width, length, fingers of each device and
+# pattern rows from the top
+array set pair {
+    1row,w  1.0  1row,l  0.5  1row,nf  4  1row,pattern ABBA
+    2row,w  2.0  2row,l  1.0  2row,nf  8  2row,pattern {ABBA BAAB}
+}
+
+# Cascode-mirror samples: per-finger width, source and cascode lengths,
+# branches with their unit counts (two stacks a unit) and pattern rows
+array set mirror {
+    4to3,w  1.0  4to3,l  0.5  4to3,lc  0.5  4to3,branches {ref 3 out 4}  4to3,pattern BABABAB
+    3to1,w  2.0  3to1,l  1.0  3to1,lc  0.5  3to1,branches {ref 2 out 6}  3to1,pattern {BABB BBAB}
+}

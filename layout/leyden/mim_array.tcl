@@ -265,47 +265,15 @@ proc leyden::range {count} {
     return $values
 }
 
-# Check a pattern against the capacitors; returns the letters in -caps order
+# Check a MIM pattern: common centroid, and two capacitors a row at most
 proc leyden::check_pattern {caller caps pattern} {
-    set names [dict keys $caps]
-    set letters [lrange {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z} 0 [expr {[llength $names] - 1}]]
-    set R [llength $pattern]
-    set C [string length [lindex $pattern 0]]
-
-    # Count each letter and sum its positions, in half-steps from the centre
-    foreach letter $letters {
-        set found($letter) 0
-        set sum_x($letter) 0
-        set sum_y($letter) 0
-    }
+    set letters [check_centroid $caller $caps $pattern capacitor]
     set r 0
     foreach row $pattern {
-        if {[string length $row] != $C} {
-            error "$caller: option -pattern: row [expr {$r + 1}] '$row' has [string length $row] units, the first row $C"
-        }
+        incr r
         set present [lsort -unique [split $row ""]]
         if {[llength $present] > 2} {
-            error "$caller: option -pattern: row [expr {$r + 1}] '$row' holds [llength $present] capacitors; a row may hold two, one for the track below it and one above"
-        }
-        for {set c 0} {$c < $C} {incr c} {
-            set letter [string index $row $c]
-            if {$letter ni $letters} {
-                error "$caller: option -pattern: '$letter' in row [expr {$r + 1}] names no capacitor (accepted: [join $letters {, }] for [join $names {, }])"
-            }
-            incr found($letter)
-            incr sum_x($letter) [expr {2 * $c - ($C - 1)}]
-            incr sum_y($letter) [expr {($R - 1) - 2 * $r}]
-        }
-        incr r
-    }
-
-    foreach name $names letter $letters {
-        set wanted [dict get $caps $name]
-        if {$found($letter) != $wanted} {
-            error "$caller: option -pattern: capacitor $name ($letter) has $found($letter) units in the pattern and $wanted in -caps"
-        }
-        if {$sum_x($letter) != 0 || $sum_y($letter) != 0} {
-            error "$caller: option -pattern: capacitor $name ($letter) is not common-centroid; its centroid lies [format %.3f [expr {$sum_x($letter) / (2.0 * $wanted)}]] columns and [format %.3f [expr {$sum_y($letter) / (2.0 * $wanted)}]] rows from the centre"
+            error "$caller: option -pattern: row $r '$row' holds [llength $present] capacitors; a row may hold two, one for the track below it and one above"
         }
     }
     return $letters

@@ -133,3 +133,47 @@ proc leyden::on_grid {caller name value accepted} {
     }
     return [expr {round($steps) * $grid_um}]
 }
+
+# Check a pattern of letters against named unit counts: rows of equal
+# length, letters that name an entry, the counts asked for, and every
+# entry's centroid at the pattern's centre. Returns the letters in order.
+proc leyden::check_centroid {caller counts pattern noun} {
+    set names [dict keys $counts]
+    set letters [lrange {A B C D E F G H I J K L M N O P Q R S T U V W X Y Z} 0 [expr {[llength $names] - 1}]]
+    set R [llength $pattern]
+    set C [string length [lindex $pattern 0]]
+
+    # Count each letter and sum its positions, in half-steps from the centre
+    foreach letter $letters {
+        set found($letter) 0
+        set sum_x($letter) 0
+        set sum_y($letter) 0
+    }
+    set r 0
+    foreach row $pattern {
+        if {[string length $row] != $C} {
+            error "$caller: option -pattern: row [expr {$r + 1}] '$row' has [string length $row] units, the first row $C"
+        }
+        for {set c 0} {$c < $C} {incr c} {
+            set letter [string index $row $c]
+            if {$letter ni $letters} {
+                error "$caller: option -pattern: '$letter' in row [expr {$r + 1}] names no $noun (accepted: [join $letters {, }] for [join $names {, }])"
+            }
+            incr found($letter)
+            incr sum_x($letter) [expr {2 * $c - ($C - 1)}]
+            incr sum_y($letter) [expr {($R - 1) - 2 * $r}]
+        }
+        incr r
+    }
+
+    foreach name $names letter $letters {
+        set wanted [dict get $counts $name]
+        if {$found($letter) != $wanted} {
+            error "$caller: option -pattern: $noun $name ($letter) has $found($letter) units in the pattern and $wanted asked for"
+        }
+        if {$sum_x($letter) != 0 || $sum_y($letter) != 0} {
+            error "$caller: option -pattern: $noun $name ($letter) is not common-centroid; its centroid lies [format %.3f [expr {$sum_x($letter) / (2.0 * $wanted)}]] columns and [format %.3f [expr {$sum_y($letter) / (2.0 * $wanted)}]] rows from the centre"
+        }
+    }
+    return $letters
+}

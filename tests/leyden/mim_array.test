@@ -20,9 +20,9 @@ namespace eval leyden_test {
         zero_count   {leyden::mim_array -caps {a 0 b 2} -pattern {BB}}               {*option -caps: 'a 0' is not accepted (name and unit count pairs*}
         lower_case   {leyden::mim_array -caps {a 2 b 2} -pattern {ab BA}}            {*option -pattern: row 'ab' is not accepted (one or more rows of capacitor letters*}
         ragged       {leyden::mim_array -caps {a 2 b 2} -pattern {AB BAB}}           {*option -pattern: row 2 'BAB' has 3 units, the first row 2*}
-        three_caps   {leyden::mim_array -caps {a 3 b 2 c 1} -pattern {ABC BAA}}      {*option -pattern: row 1 'ABC' holds 3 capacitors; a row may hold two*}
+        three_caps   {leyden::mim_array -caps {a 2 b 2 c 2} -pattern {ABC CBA}}      {*option -pattern: row 1 'ABC' holds 3 capacitors; a row may hold two*}
         letter       {leyden::mim_array -caps {a 2 b 2} -pattern {AB BD}}            {*option -pattern: 'D' in row 2 names no capacitor (accepted: A, B for a, b)*}
-        count        {leyden::mim_array -caps {a 2 b 2} -pattern {AB BB}}            {*option -pattern: capacitor a (A) has 1 units in the pattern and 2 in -caps*}
+        count        {leyden::mim_array -caps {a 2 b 2} -pattern {AB BB}}            {*option -pattern: capacitor a (A) has 1 units in the pattern and 2 asked for*}
         centroid     {leyden::mim_array -caps {a 2 b 2} -pattern {AB AB}}            {*option -pattern: capacitor a (A) is not common-centroid; its centroid lies -0.500 columns and 0.000 rows from the centre*}
         odd_counts   {leyden::mim_array -caps {a 3 b 1} -pattern {AA AB}}            {*option -pattern: capacitor a (A) is not common-centroid*}
         seven_units  {leyden::mim_array -caps {a 7 b 9} -pattern {ABBA BAAB ABBA BABB}} {*option -pattern: capacitor a (A) is not common-centroid*}

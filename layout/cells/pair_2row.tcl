@@ -1,0 +1,15 @@
+# Sample cell pair_2row, an interdigitated nfet input pair in its p-tap ring
+
+source sizing/library.tcl
+lappend auto_path layout
+package require leyden
+
+leyden::cell_begin pair_2row
+set drawn [leyden::nmos_pair -w $pair(2row,w) -l $pair(2row,l) -nf $pair(2row,nf) -pattern $pair(2row,pattern)]
+
+# Pins: straps on met2, the ring on met1
+dict for {pin box} [dict get $drawn pins] {
+    leyden::label_pin $pin [expr {$pin eq "B" ? "m1" : "m2"}] $box
+}
+
+leyden::cell_end pair_2row

@@ -1,0 +1,306 @@
+# Finger row shared by the matched-device generators
+
+# Draws one row of gate fingers on a shared diffusion. The row is described
+# by a dict with keys:
+#   type      nfet or pfet
+#   w         finger width in grid steps
+#   columns   net of each contact column, left to right (one more than fingers)
+#   fingers   {side length} of each finger in grid steps; side is top or
+#             bottom for the gate bar it joins, or dummy. The first and last
+#             fingers must be dummies: the left one is tied below to column 0,
+#             the right one above to the last column.
+#   top       nets of the met2 straps above the row, nearest first
+#   bottom    nets of the straps below the row, nearest first
+#   gates     {top NET bottom NET}, the nets of the two gate bars
+#   x, y      lower left corner of the diffusion in grid steps
+# Every column runs on met1 to the straps of its net, above, below or both.
+# The top gate bar leaves through a met1 riser left of the row, the bottom
+# bar through one right of it, so the row looks the same turned by 180
+# degrees. Returns a dict in grid steps: bbox, diff, well (pfet),
+# straps (net -> list of boxes) and centres (x centre of each finger).
+proc leyden::finger_row {row} {
+    dict with row {}
+
+    foreach name {licon.1 licon.11 licon.5c licon.8 licon.8a li.3 li.5 m1.2 m1.4 m1.5 m2.2 poly.2 poly.8 difftap.8 nwell.1} {
+        set r($name) [rule_grid $name]
+    }
+    set cut $r(licon.1)
+    set v1 [contact_size via1]
+    set m1_over_v1 [expr {[rule_grid via.5a] - [rule_grid via.4a]}]
+    set n [llength $fingers]
+
+    # Columns and fingers along x
+    set column_x {}
+    set finger_x {}
+    set x0 $r(licon.5c)
+    foreach finger $fingers {
+        lappend column_x $x0
+        set start [expr {$x0 + $cut + $r(licon.11)}]
+        lappend finger_x $start
+        set x0 [expr {$start + [lindex $finger 1] + $r(licon.11)}]
+    }
+    lappend column_x $x0
+    set xd [expr {$x0 + $cut + $r(licon.5c)}]
+
+    # Levels: contacts, bars and the first straps
+    set cy0 $r(licon.5c)
+    set cy1 [expr {$w - $r(licon.5c)}]
+    set li_bottom [expr {$cy0 - $r(li.5)}]
+    set li_top [expr {$cy1 + $r(li.5)}]
+    set endcap $r(poly.8)
+    set bar_in [expr {$endcap + $r(poly.2)}]
+    set row_in [expr {$bar_in + $r(licon.8)}]
+    set bar_out [expr {$row_in + $cut + $r(licon.8)}]
+    set strap_in [expr {$bar_out + $r(li.3)}]
+
+    # Straps are tall enough for a via2, so rows can be joined by spines
+    set strap [expr {max($v1, [contact_size via2])}]
+    set pitch [expr {$strap + $r(m2.2)}]
+
+    # Gate risers beyond the outer columns' via pads
+    set margin [expr {($v1 - $cut) / 2 + $r(m1.2)}]
+    set left_riser [expr {[lindex $column_x 0] - $margin - $v1}]
+    set right_riser [expr {[lindex $column_x end] + $cut + $margin}]
+    set m2_over_v1 [expr {[rule_grid m2.5] - [rule_grid m2.4]}]
+    set xl [expr {$x + $left_riser - $m2_over_v1}]
+    set xr [expr {$x + $right_riser + $v1 + $m2_over_v1}]
+
+    # Straps
+    set straps [dict create]
+    set k 0
+    foreach net $top {
+        set y0 [expr {$y + $w + $strap_in + $k * $pitch}]
+        dict lappend straps $net [list $xl $y0 $xr [expr {$y0 + $strap}]]
+        incr k
+    }
+    set top_edge [expr {$y + $w + $strap_in + max(0, $k * $pitch - $r(m2.2)) + $m1_over_v1}]
+    set k 0
+    foreach net $bottom {
+        set y1 [expr {$y - $strap_in - $k * $pitch}]
+        dict lappend straps $net [list $xl [expr {$y1 - $strap}] $xr $y1]
+        incr k
+    }
+    set bottom_edge [expr {$y - $strap_in - max(0, $k * $pitch - $r(m2.2)) - $m1_over_v1}]
+    dict for {net boxes} $straps {
+        foreach box $boxes {
+            paint_rect m2 {*}$box
+        }
+    }
+
+    set diff [device $type diff]
+    set contact [device $type contact]
+
+    # Diffusion and fingers
+    paint_rect $diff $x $y [expr {$x + $xd}] [expr {$y + $w}]
+    set centres {}
+    foreach finger $fingers fx $finger_x {
+        lassign $finger side length
+        set fx [expr {$x + $fx}]
+        lappend centres [expr {$fx + $length / 2}]
+        switch -- $side {
+            top    { paint_rect poly $fx [expr {$y - $endcap}] [expr {$fx + $length}] [expr {$y + $w + $bar_in}] }
+            bottom { paint_rect poly $fx [expr {$y - $bar_in}] [expr {$fx + $length}] [expr {$y + $w + $endcap}] }
+        }
+    }
+
+    # Tie the dummies: the left one below to column 0, the right one above to the last column
+    set pad [expr {$cut + 2 * $r(licon.8a)}]
+    foreach index [list 0 [expr {$n - 1}]] column [list 0 $n] below {1 0} {
+        set fx [expr {$x + [lindex $finger_x $index]}]
+        set length [lindex $fingers $index 1]
+        set cx [expr {$x + [lindex $column_x $column]}]
+        if {$below} {
+            set pad_x0 [expr {min($fx, $fx + $length - $pad)}]
+            set pad_x1 [expr {$fx + $length}]
+            paint_rect poly $fx [expr {$y - $bar_in}] [expr {$fx + $length}] [expr {$y + $w + $endcap}]
+            set py0 [expr {$y - $bar_out}]
+            set py1 [expr {$y - $bar_in}]
+            set li [list $cx [expr {$y - $row_in - $cut}] $pad_x1 [expr {$y - $row_in}]]
+            paint_rect li $cx [lindex $li 1] [expr {$cx + $cut}] [expr {$y + $li_bottom}]
+        } else {
+            set pad_x0 $fx
+            set pad_x1 [expr {max($fx + $length, $fx + $pad)}]
+            paint_rect poly $fx [expr {$y - $endcap}] [expr {$fx + $length}] [expr {$y + $w + $bar_in}]
+            set py0 [expr {$y + $w + $bar_in}]
+            set py1 [expr {$y + $w + $bar_out}]
+            set li [list $pad_x0 [expr {$y + $w + $row_in}] [expr {$cx + $cut}] [expr {$y + $w + $row_in + $cut}]]
+            paint_rect li $cx [expr {$y + $li_top}] [expr {$cx + $cut}] [lindex $li 3]
+        }
+        paint_rect poly $pad_x0 $py0 $pad_x1 $py1
+        paint_rect pc [expr {$pad_x0 + $r(licon.8a)}] [expr {$py0 + $r(licon.8)}] [expr {$pad_x1 - $r(licon.8a)}] [expr {$py1 - $r(licon.8)}]
+        paint_rect li {*}$li
+    }
+
+    # Gate bars over the active fingers, each led out to its riser
+    set active [lrange $finger_x 1 end-1]
+    set first [expr {$x + [lindex $active 0]}]
+    set last [expr {$x + [lindex $active end] + [lindex $fingers end-1 1]}]
+    foreach side {top bottom} {
+        if {$side eq "top"} {
+            set py0 [expr {$y + $w + $bar_in}]
+            set rx [expr {$x + $left_riser}]
+            set lx0 $rx
+            set lx1 [expr {$last - $r(licon.8a) + $r(li.5)}]
+        } else {
+            set py0 [expr {$y - $bar_out}]
+            set rx [expr {$x + $right_riser}]
+            set lx0 [expr {$first + $r(licon.8a) - $r(li.5)}]
+            set lx1 [expr {$rx + $v1}]
+        }
+        set py1 [expr {$py0 + $bar_out - $bar_in}]
+        set ly0 [expr {$py0 + $r(licon.8)}]
+        set ly1 [expr {$ly0 + $cut}]
+        paint_rect poly $first $py0 $last $py1
+        paint_rect pc [expr {$first + $r(licon.8a)}] $ly0 [expr {$last - $r(licon.8a)}] $ly1
+        paint_rect li $lx0 $ly0 $lx1 $ly1
+
+        # Riser from the bar's li to the gate's strap
+        set mx0 [expr {$rx + ($v1 - $cut) / 2}]
+        paint_rect mcon $mx0 $ly0 [expr {$mx0 + $cut}] $ly1
+        set strap [lindex [dict get $straps [dict get $gates $side]] 0]
+        riser $rx $v1 [list [expr {$ly0 - $r(m1.5)}] [expr {$ly1 + $r(m1.5)}]] $strap $m1_over_v1
+    }
+
+    # Contact columns and their met1 to the straps
+    foreach net $columns cx $column_x {
+        set cx [expr {$x + $cx}]
+        paint_rect $contact $cx [expr {$y + $cy0}] [expr {$cx + $cut}] [expr {$y + $cy1}]
+        paint_rect mcon $cx [expr {$y + $cy0}] [expr {$cx + $cut}] [expr {$y + $cy1}]
+        paint_rect li $cx [expr {$y + $li_bottom}] [expr {$cx + $cut}] [expr {$y + $li_top}]
+        paint_rect m1 [expr {$cx - $r(m1.4)}] [expr {$y + $cy0 - $r(m1.5)}] [expr {$cx + $cut + $r(m1.4)}] [expr {$y + $cy1 + $r(m1.5)}]
+        set rx [expr {$cx + $cut / 2 - $v1 / 2}]
+        foreach strap [dict get $straps $net] {
+            riser $rx $v1 [list [expr {$y + $cy0}] [expr {$y + $cy1}]] $strap $m1_over_v1 [expr {$cut + 2 * $r(m1.4)}]
+        }
+    }
+
+    # A pfet row's nwell
+    set result [dict create]
+    if {$type eq "pfet"} {
+        set well [grow [list $x $y [expr {$x + $xd}] [expr {$y + $w}]] $r(difftap.8)]
+        lassign $well wx0 wy0 wx1 wy1
+        set grow_y [expr {max(0, ($r(nwell.1) - ($wy1 - $wy0) + 1) / 2)}]
+        set well [list $wx0 [expr {$wy0 - $grow_y}] $wx1 [expr {$wy1 + $grow_y}]]
+        paint_rect nwell {*}$well
+        dict set result well $well
+    }
+
+    dict set result bbox [list $xl $bottom_edge $xr $top_edge]
+    dict set result diff [list $x $y [expr {$x + $xd}] [expr {$y + $w}]]
+    dict set result straps $straps
+    dict set result centres $centres
+    return $result
+}
+
+# Draw finger rows one above another, join each net's straps with a met3
+# spine right of the rows when there is more than one row, and return the
+# rows, their bbox, a met2 pin on the first (top) row's strap of each net,
+# and each row's diffusion and dummy finger centres in um
+proc leyden::draw_rows {rows origin nets} {
+    lassign $origin ox oy
+    set gap [rule_grid m1.2]
+    set v2 [contact_size via2]
+    set m3_over_v2 [expr {[rule_grid m3.4] - [rule_grid via2.4]}]
+    set spine [expr {$v2 + 2 * $m3_over_v2}]
+    set spine_pitch [expr {$spine + [rule_grid m3.2]}]
+
+    # Lay out the rows bottom up with the top row first in the list: draw
+    # each once with every layer locked to learn its height
+    pushbox
+    snap internal
+    set heights {}
+    foreach row [lreverse $rows] {
+        tech lock *
+        set probe [finger_row [dict merge $row {x 0 y 0}]]
+        tech revert
+        lassign [dict get $probe bbox] x0 y0 x1 y1
+        lappend heights [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}] [expr {$x1 - $x0}]]
+    }
+    set drawn {}
+    set y $oy
+    foreach row [lreverse $rows] size $heights {
+        lassign $size dx dy height width
+        lappend drawn [finger_row [dict merge $row [dict create x [expr {$ox + $dx}] y [expr {$y + $dy}]]]]
+        set y [expr {$y + $height + $gap}]
+    }
+    set drawn [lreverse $drawn]
+    set top [expr {$y - $gap}]
+    set right [expr {$ox + $width}]
+
+    # Join the rows with met3 spines
+    if {[llength $rows] > 1} {
+        set k 0
+        foreach net $nets {
+            set sx [expr {$ox + $width + [rule_grid m3.2] + $k * $spine_pitch}]
+            set ys {}
+            foreach row $drawn {
+                foreach strap [dict get $row straps $net] {
+                    lassign $strap x0 y0 x1 y1
+                    set cy [expr {($y0 + $y1) / 2}]
+                    set vx [expr {$sx + $m3_over_v2}]
+                    lappend ys $cy
+                    paint_rect via2 $vx [expr {$cy - $v2 / 2}] [expr {$vx + $v2}] [expr {$cy - $v2 / 2 + $v2}]
+                }
+            }
+            paint_rect m3 $sx [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2 - $m3_over_v2}] \
+                [expr {$sx + $spine}] [expr {[tcl::mathfunc::max {*}$ys] - $v2 / 2 + $v2 + $m3_over_v2}]
+            incr k
+        }
+
+        # Run every strap across all spines
+        set m2_over_v2 [expr {[rule_grid via2.4a] - [rule_grid via2.4]}]
+        set end [expr {$ox + $width + $k * $spine_pitch - $m3_over_v2 + $m2_over_v2}]
+        foreach row $drawn {
+            dict for {net straps} [dict get $row straps] {
+                foreach strap $straps {
+                    lassign $strap x0 y0 x1 y1
+                    paint_rect m2 $x1 $y0 $end $y1
+                }
+            }
+        }
+        set right [expr {max($end, $ox + $width + $k * $spine_pitch - [rule_grid m3.2])}]
+    }
+    popbox
+
+    # Pins on the top row's first strap of each net
+    set pins [dict create]
+    set v1 [contact_size via1]
+    foreach net $nets {
+        lassign [lindex [dict get [lindex $drawn 0] straps $net] 0] x0 y0 x1 y1
+        dict set pins $net [box_um [list $x0 $y0 [expr {$x0 + $v1}] $y1]]
+    }
+
+    # Diffusion and dummy finger centres of each row, top first
+    set diffs {}
+    set dummies {}
+    foreach row $drawn {
+        lappend diffs [box_um [dict get $row diff]]
+        lassign [dict get $row diff] - y0 - y1
+        foreach x [list [lindex [dict get $row centres] 0] [lindex [dict get $row centres] end]] {
+            lappend dummies [list [um $x] [um [expr {($y0 + $y1) / 2}]]]
+        }
+    }
+    return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies \
+        bbox [list [um $ox] [um $oy] [um $right] [um $top]]]
+}
+
+# Run met1 from a span at x (width wide, the via1's width) to a strap, with
+# a via1 in the strap's middle. Away from the via the met1 may be narrower
+# (thin), as on a contact column.
+proc leyden::riser {x width span strap over {thin 0}} {
+    lassign $span s0 s1
+    lassign $strap - y0 - y1
+    if {$thin == 0} {
+        set thin $width
+    }
+    set v0 [expr {($y0 + $y1) / 2 - $width / 2}]
+    set v1 [expr {$v0 + $width}]
+    set tx [expr {$x + ($width - $thin) / 2}]
+    if {$y0 >= $s1} {
+        paint_rect m1 $tx $s0 [expr {$tx + $thin}] $v0
+    } else {
+        paint_rect m1 $tx $v1 [expr {$tx + $thin}] $s1
+    }
+    paint_rect m1 $x [expr {$v0 - $over}] [expr {$x + $width}] [expr {$v1 + $over}]
+    paint_rect via1 $x $v0 [expr {$x + $width}] $v1
+}

@@ -1,0 +1,85 @@
+# Generator nmos_pair
+
+# Two nfet_01v8 devices A and B with a shared source, interdigitated in
+# rows. -pattern lists the rows from the top, one letter a unit; a unit is
+# an even number of fingers around its drains, so A and B meet at shared
+# source columns. Each row has a dummy finger at both ends, tied to the
+# source, and the whole pair sits in a p-tap ring.
+#
+# Above each row run the met2 straps of DA, GA and S, below it those of DB,
+# GB and S. Rows are joined by met3 spines right of the rows.
+#
+# Returns a dict: bbox, pins (DA, DB, GA, GB and S on met2, B on the ring's
+# met1), order (each row's units from the left, top row first), fingers
+# (for each of A and B a list of finger centres {x y} in um), diffs (each
+# row's diffusion box, top first) and dummies (dummy finger centres).
+proc leyden::nmos_pair {args} {
+    set spec [dict create \
+        w       [list um {} [device nfet w]] \
+        l       [list um 0.15 [device nfet l]] \
+        nf      {int 4 {2 200}} \
+        pattern {rows ABBA {}} \
+        origin  {point {0 0} {}} \
+    ]
+    set options [parse_options nmos_pair $spec $args]
+    dict with options {}
+    set per_unit [check_pair nmos_pair $pattern $nf]
+
+    set W [steps $w]
+    set L [steps $l]
+    set units [list A [list top DA] B [list bottom DB]]
+    set rows {}
+    foreach text $pattern {
+        set columns {S S}
+        set fingers [list [list dummy $L]]
+        foreach letter [split $text ""] {
+            lassign [dict get $units $letter] side drain
+            for {set k 0} {$k < $per_unit} {incr k 2} {
+                lappend columns $drain S
+                lappend fingers [list $side $L] [list $side $L]
+            }
+        }
+        lappend columns S
+        lappend fingers [list dummy $L]
+        lappend rows [dict create type nfet w $W columns $columns fingers $fingers \
+            top {DA GA S} bottom {DB GB S} gates {top GA bottom GB}]
+    }
+
+    set drawn [draw_rows $rows [lmap v $origin {steps $v}] {DA DB GA GB S}]
+    set ring [guard_ring -kind p -box [dict get $drawn bbox]]
+
+    # Finger centres of each device, from the rows as drawn
+    set centres [dict create A {} B {}]
+    foreach text $pattern row [dict get $drawn rows] {
+        lassign [dict get $row diff] - y0 - y1
+        set y [um [expr {($y0 + $y1) / 2}]]
+        set xs [lrange [dict get $row centres] 1 end-1]
+        set i 0
+        foreach letter [split $text ""] {
+            for {set k 0} {$k < $per_unit} {incr k} {
+                dict lappend centres $letter [list [um [lindex $xs $i]] $y]
+                incr i
+            }
+        }
+    }
+
+    set pins [dict get $drawn pins]
+    dict set pins B [dict get $ring pins B]
+    return [dict create bbox [dict get $ring bbox] pins $pins order $pattern fingers $centres \
+        diffs [dict get $drawn diffs] dummies [dict get $drawn dummies]]
+}
+
+# Check a pair's pattern; returns the fingers of each unit
+proc leyden::check_pair {caller pattern nf} {
+    set all [join $pattern ""]
+    set a [regexp -all A $all]
+    set b [regexp -all B $all]
+    if {$a != $b} {
+        error "$caller: option -pattern: A has $a units and B $b; both must have the same finger count"
+    }
+    check_centroid $caller [list A $a B $b] $pattern device
+    if {$nf % (2 * $a) != 0} {
+        error "$caller: option -nf: $nf fingers do not fill the $a units of each device with an even count each (accepted: a multiple of [expr {2 * $a}])"
+    }
+    return [expr {$nf / $a}]
+}

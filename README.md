@@ -39,6 +39,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make unit` | the generator tests (tcltest inside Magic) and the Python tests |
 | `make check-rings` | the ring-closure check on every library cell |
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
+| `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
 
 ## Configurations
@@ -67,9 +68,13 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 |---|---|---|
 | `mos` | `-type nfet\|pfet`, `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 100), `-origin {x y}` | one nfet_01v8 or pfet_01v8 with shared diffusion, the source strap below the diffusion, the drain strap above it and the gate contact row on top; a pfet gets its own nwell |
 | `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, at least 0.27), `-width` (at least 0.23) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
+| `nmos_pair` | `-w` (per finger), `-l`, `-nf` (fingers of each device), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
+| `pmos_mirror` | `-w` (per finger), `-l` (source devices), `-lc` (cascodes), `-branches {name units ...}`, `-pattern {row ...}`, `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
+
+In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. Both generators refuse a pattern whose devices or branches do not share their centroid, and both run their nets on met2 straps above and below each row, joined across rows by met3 spines.
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
