@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab pair_1row pair_2row mirror_4to3 mirror_3to1
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab pair_1row pair_2row mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x
 GATELESS_CELLS := mim_csf mim_ab
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
@@ -18,12 +18,12 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings signoff clean time-ngspice hand-mirror
+.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-run
 .DELETE_ON_ERROR:
 
 all: signoff
 
-test: unit check-rings signoff
+test: unit check-rings signoff check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -85,10 +85,46 @@ time-ngspice:
 		grep -E '^delay_ns =' inverter_tran.log; \
 		echo "wall time of ngspice inverter_tran: $$(( ($$(date +%s%N) - start) / 1000000 )) ms on $$(nproc) cores"; exit $$status
 
-# Output resistance of mirror_4to3 from its operating point, for the hand comparison
+# Operating points of schematic netlists at tt, for the hand comparisons:
+# mirror_4to3's output resistance and tg_1x's on-resistance
 hand-mirror: build/netlist/mirror_4to3.spice
+	@$(MAKE) --no-print-directory hand-run DECK=mirror_rout CELL=mirror_4to3
+
+hand-switch: build/netlist/tg_1x.spice
+	@$(MAKE) --no-print-directory hand-run DECK=tg_ron CELL=tg_1x
+
+hand-run:
 	@mkdir -p build/hand
 	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/hand/models.spice
-	@cp benches/hand/mirror_rout.sp build/netlist/mirror_4to3.spice build/hand/
-	@cd build/hand && ngspice -b mirror_rout.sp > mirror_rout.log 2>&1; status=$$?; \
-		grep -E '^[a-z_]+ = ' mirror_rout.log; exit $$status
+	@cp benches/hand/$(DECK).sp build/netlist/$(CELL).spice build/hand/
+	@cd build/hand && ngspice -b $(DECK).sp > $(DECK).log 2>&1; status=$$?; \
+		grep -E '^[a-z_]+ = ' $(DECK).log; exit $$status
+
+# Voltage across every device of the extracted boot_1x at ff, 1.98 V and
+# -40 C, against 1.98 V. A miss listed in signoff/pending as
+# part:switch_boot:stress is reported without failing; a listed row that
+# no longer misses fails, so that the row is removed.
+STRESS := build/stress
+check-stress: layouts
+	@mkdir -p $(STRESS)
+	@signoff extract signoff/library.toml boot_1x
+	@cp build/extracted/boot_1x.spice $(STRESS)/cells.spice
+	@cp benches/switch_stress.sp $(STRESS)/
+	@{ echo '* ff, 1.98 V, -40 C, res low, cap low'; \
+	  for p in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do echo ".param $$p"; done; \
+	  for f in continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
+	    rescap/res_low__cap_low rescap/res_low__cap_low__lin; do \
+	    echo ".include $(PDK_ROOT)/sky130A/libs.tech/combined/$$f.spice"; done; \
+	  echo '.temp -40'; echo '.param vdd=1.98'; } > $(STRESS)/corner.spice
+	@echo "check-stress: ngspice at ff on the extracted boot_1x"
+	@cd $(STRESS) && ngspice -b switch_stress.sp > switch_stress.log 2>&1 || { tail -20 switch_stress.log; exit 1; }
+	@listed=$$(grep -c '^part:switch_boot:stress ' signoff/pending); \
+	if $(PYTHON) checks/device_stress.py --netlist $(STRESS)/cells.spice --deck $(STRESS)/switch_stress.sp \
+		--raw $(STRESS)/stress.raw --limit 1.98; then \
+		if [ $$listed -gt 0 ]; then echo "check-stress: part:switch_boot:stress no longer misses; remove the row"; exit 1; fi; \
+	else status=$$?; \
+		if [ $$listed -gt 0 ]; then echo "check-stress: LISTED MISS, part:switch_boot:stress in signoff/pending"; \
+		else exit $$status; fi; \
+	fi

@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair`` and ``pmos_mirror`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc`` and ``mirror_dc`` benches, and the timing records in ``runs/``. R10, R11, R12 and R15 are therefore the only rows with an entry.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -28,7 +28,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - Transmission gates that pass a level near mid-rail reach hundreds of kOhm at ss, -40 C and 1.62 V, and miss the 0.1 % settling there.
      - serious, checked
      - No switch that must settle within one phase passes a level between about 0.7 V and 1.1 V. The input and zero-decision switches are bootstrapped, and the Cs OTA-plate switches are pfets at vcmi (1.2 V).
-     - Not built yet: ``switch_tg``, ``switch_boot`` and the switch bench. The plan requires the on-resistance against the passed level at tt, at ss 125 C and at ss -40 C 1.62 V, with 7 R Cs under 140 ns for each accuracy switch, and the integrator's shortest bench at the same crossing.
+     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 7.9 ns and 1.0 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (``runs/switches.md``). Not built yet: the integrator's shortest bench at the same crossing.
    * - R4
      - A calibration impulse of 2Vref is cancelled by the first OLE, and one of Vref puts its lines where decimation removes them, so P_Q no longer depends on the coefficients.
      - serious, checked

@@ -40,3 +40,18 @@ array set mirror {
     4to3,w  1.0  4to3,l  0.5  4to3,lc  0.5  4to3,branches {ref 3 out 4}  4to3,pattern BABABAB
     3to1,w  2.0  3to1,l  1.0  3to1,lc  0.5  3to1,branches {ref 2 out 6}  3to1,pattern {BABB BBAB}
 }
+
+# Switch samples. Transmission gates: switch nfet and pfet widths per
+# finger, length, fingers, and the inverter's nfet and pfet widths.
+array set tg {
+    1x,wn 1.0  1x,wp 2.0  1x,l 0.15  1x,nf 1  1x,wni 0.42  1x,wpi 0.84
+    2x,wn 2.0  2x,wp 4.0  2x,l 0.15  2x,nf 2  2x,wni 0.42  2x,wpi 0.84
+}
+
+# Bootstrapped switches: main switch width per finger, length and fingers,
+# and the bootstrap capacitor's MIM units and unit side; the helper devices
+# are sized inside the generator
+array set boot {
+    1x,w 1.0  1x,l 0.15  1x,nf 1  1x,cunits 8   1x,cunit 3.0
+    2x,w 2.0  2x,l 0.15  2x,nf 2  2x,cunits 12  2x,cunit 3.0
+}

@@ -131,27 +131,34 @@ proc leyden::finger_row {row} {
         paint_rect li {*}$li
     }
 
-    # Gate bars over the active fingers, each led out to its riser
+    # Gate bars over the active fingers, each led out to its riser; a side
+    # that no finger uses has no bar
     set active [lrange $finger_x 1 end-1]
     set first [expr {$x + [lindex $active 0]}]
     set last [expr {$x + [lindex $active end] + [lindex $fingers end-1 1]}]
-    foreach side {top bottom} {
+    set sides [lsort -unique [lmap finger [lrange $fingers 1 end-1] {lindex $finger 0}]]
+    foreach side $sides {
+        # A bar shorter than its contact grows away from the other side's dummy pad
         if {$side eq "top"} {
+            set px0 [expr {min($first, $last - $pad)}]
+            set px1 $last
             set py0 [expr {$y + $w + $bar_in}]
             set rx [expr {$x + $left_riser}]
             set lx0 $rx
-            set lx1 [expr {$last - $r(licon.8a) + $r(li.5)}]
+            set lx1 [expr {$px1 - $r(licon.8a) + $r(li.5)}]
         } else {
+            set px0 $first
+            set px1 [expr {max($last, $first + $pad)}]
             set py0 [expr {$y - $bar_out}]
             set rx [expr {$x + $right_riser}]
-            set lx0 [expr {$first + $r(licon.8a) - $r(li.5)}]
+            set lx0 [expr {$px0 + $r(licon.8a) - $r(li.5)}]
             set lx1 [expr {$rx + $v1}]
         }
         set py1 [expr {$py0 + $bar_out - $bar_in}]
         set ly0 [expr {$py0 + $r(licon.8)}]
         set ly1 [expr {$ly0 + $cut}]
-        paint_rect poly $first $py0 $last $py1
-        paint_rect pc [expr {$first + $r(licon.8a)}] $ly0 [expr {$last - $r(licon.8a)}] $ly1
+        paint_rect poly $px0 $py0 $px1 $py1
+        paint_rect pc [expr {$px0 + $r(licon.8a)}] $ly0 [expr {$px1 - $r(licon.8a)}] $ly1
         paint_rect li $lx0 $ly0 $lx1 $ly1
 
         # Riser from the bar's li to the gate's strap
@@ -193,10 +200,13 @@ proc leyden::finger_row {row} {
 }
 
 # Draw finger rows one above another, join each net's straps with a met3
-# spine right of the rows when there is more than one row, and return the
-# rows, their bbox, a met2 pin on the first (top) row's strap of each net,
-# and each row's diffusion and dummy finger centres in um
-proc leyden::draw_rows {rows origin nets} {
+# spine right of the rows when there is more than one row (a net with a
+# single strap gets one only if it is in always, for the caller to extend
+# and reach from elsewhere), and return the
+# rows (each with its bbox in grid steps), the spines (net -> box in grid
+# steps), the bbox, a met2 pin on the first strap of each net from the top
+# row down, and each row's diffusion and dummy finger centres in um
+proc leyden::draw_rows {rows origin nets {always {}}} {
     lassign $origin ox oy
     set gap [rule_grid m1.2]
     set v2 [contact_size via2]
@@ -205,21 +215,27 @@ proc leyden::draw_rows {rows origin nets} {
     set spine_pitch [expr {$spine + [rule_grid m3.2]}]
 
     # Lay out the rows bottom up with the top row first in the list: draw
-    # each once with every layer locked to learn its height
+    # each once with every layer locked to learn its size. A row's key
+    # space adds room below it, for a ring between groups of rows.
     pushbox
     snap internal
-    set heights {}
+    set sizes {}
+    set width 0
     foreach row [lreverse $rows] {
         tech lock *
         set probe [finger_row [dict merge $row {x 0 y 0}]]
         tech revert
         lassign [dict get $probe bbox] x0 y0 x1 y1
-        lappend heights [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}] [expr {$x1 - $x0}]]
+        lappend sizes [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}]]
+        set width [expr {max($width, $x1 - $x0)}]
     }
     set drawn {}
     set y $oy
-    foreach row [lreverse $rows] size $heights {
-        lassign $size dx dy height width
+    foreach row [lreverse $rows] size $sizes {
+        lassign $size dx dy height
+        if {[dict exists $row space] && $y > $oy} {
+            set y [expr {$y + [dict get $row space]}]
+        }
         lappend drawn [finger_row [dict merge $row [dict create x [expr {$ox + $dx}] y [expr {$y + $dy}]]]]
         set y [expr {$y + $height + $gap}]
     }
@@ -228,12 +244,27 @@ proc leyden::draw_rows {rows origin nets} {
     set right [expr {$ox + $width}]
 
     # Join the rows with met3 spines
+    set spines [dict create]
     if {[llength $rows] > 1} {
         set k 0
         foreach net $nets {
             set sx [expr {$ox + $width + [rule_grid m3.2] + $k * $spine_pitch}]
             set ys {}
+            set count 0
             foreach row $drawn {
+                if {[dict exists $row straps $net]} {
+                    incr count [llength [dict get $row straps $net]]
+                }
+            }
+
+            # A net with one strap needs no spine, unless the caller asks
+            if {$count < 2 && $net ni $always} {
+                continue
+            }
+            foreach row $drawn {
+                if {![dict exists $row straps $net]} {
+                    continue
+                }
                 foreach strap [dict get $row straps $net] {
                     lassign $strap x0 y0 x1 y1
                     set cy [expr {($y0 + $y1) / 2}]
@@ -242,8 +273,10 @@ proc leyden::draw_rows {rows origin nets} {
                     paint_rect via2 $vx [expr {$cy - $v2 / 2}] [expr {$vx + $v2}] [expr {$cy - $v2 / 2 + $v2}]
                 }
             }
-            paint_rect m3 $sx [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2 - $m3_over_v2}] \
-                [expr {$sx + $spine}] [expr {[tcl::mathfunc::max {*}$ys] - $v2 / 2 + $v2 + $m3_over_v2}]
+            set box [list $sx [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2 - $m3_over_v2}] \
+                [expr {$sx + $spine}] [expr {[tcl::mathfunc::max {*}$ys] - $v2 / 2 + $v2 + $m3_over_v2}]]
+            paint_rect m3 {*}$box
+            dict set spines $net $box
             incr k
         }
 
@@ -262,12 +295,17 @@ proc leyden::draw_rows {rows origin nets} {
     }
     popbox
 
-    # Pins on the top row's first strap of each net
+    # Pins on the first strap of each net, from the top row down
     set pins [dict create]
     set v1 [contact_size via1]
     foreach net $nets {
-        lassign [lindex [dict get [lindex $drawn 0] straps $net] 0] x0 y0 x1 y1
-        dict set pins $net [box_um [list $x0 $y0 [expr {$x0 + $v1}] $y1]]
+        foreach row $drawn {
+            if {[dict exists $row straps $net]} {
+                lassign [lindex [dict get $row straps $net] 0] x0 y0 x1 y1
+                dict set pins $net [box_um [list $x0 $y0 [expr {$x0 + $v1}] $y1]]
+                break
+            }
+        }
     }
 
     # Diffusion and dummy finger centres of each row, top first
@@ -280,7 +318,7 @@ proc leyden::draw_rows {rows origin nets} {
             lappend dummies [list [um $x] [um [expr {($y0 + $y1) / 2}]]]
         }
     }
-    return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies \
+    return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies spines $spines \
         bbox [list [um $ox] [um $oy] [um $right] [um $top]]]
 }
 

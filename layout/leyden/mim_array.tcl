@@ -22,8 +22,10 @@
 #
 # Returns a dict: bbox, centre, pitch (um), units (for each capacitor a list
 # of dicts with row, col, box of the capm and via, the via2 of its tab),
-# dummies (capm boxes) and pins: NAME,top and NAME,bottom on met2, and
-# dummy on met3.
+# dummies (capm boxes), pins (NAME,top and NAME,bottom on met2, dummy on
+# met3), tie (a via2 box in the dummy ring right above the bottom-plate buses)
+# and buses (x of each top-plate bus, y of each bottom-plate bus, in -caps
+# order).
 proc leyden::mim_array {args} {
     set spec [dict create \
         caps    {caps {} {}} \
@@ -226,10 +228,14 @@ proc leyden::mim_array {args} {
     }
     popbox
 
-    # Dummy pin on the ring's lower left plate
+    # Dummy pin on the ring's lower left plate, and a place in the ring, in
+    # the gap right of the first active column where the bottom-plate buses
+    # run below, clear of every capm, for a via2 down to the first bus
     set xa [lindex $cx 0]
     set ya [lindex $cy 0]
     dict set pins dummy [box_um [list $xa $ya [expr {$xa + $U}] [expr {$ya + $U}]]]
+    set tx [expr {([lindex $cx 1] + $U + [lindex $cx 2]) / 2 - $v2 / 2}]
+    set tie [box_um [list $tx [expr {$ya + $U / 4 - $v2 / 2}] [expr {$tx + $v2}] [expr {$ya + $U / 4 - $v2 / 2 + $v2}]]]
 
     # Centre of the active units
     set centre [list [expr {([lindex $cx 1] + [lindex $cx $C] + $U) / 2.0}] \
@@ -238,7 +244,8 @@ proc leyden::mim_array {args} {
         bbox [box_um [list $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]] \
         centre [box_um $centre] \
         pitch [box_um [list $px $py]] \
-        units $units dummies $dummies pins $pins]
+        units $units dummies $dummies pins $pins tie $tie \
+        buses [dict create top [lmap x $bus_x {um $x}] bottom [lmap y $bus_y {um $y}]]]
 }
 
 # Lower edge of a top-plate track in the channel above grid row i: the

@@ -57,6 +57,7 @@ namespace eval leyden {
         m3.1        0.3 \
         m3.2        0.3 \
         m3.4        0.065 \
+        m3.6        0.24 \
         via3.1      0.2 \
         via3.2      0.2 \
         via3.4      0.06 \

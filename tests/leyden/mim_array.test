@@ -133,6 +133,16 @@ namespace eval leyden_test {
         list [lsort -unique $steps] [expr {$px >= 5.15 - 1e-9}]
     } -result {{4.880 5.150} 1}
 
+    # A via2 at the tie reaches the first bottom-plate bus straight below it
+    test mim-tie "the dummy tie lies in the ring, above the first bus" -body {
+        variable block
+        lassign [dict get $block tie] x0 y0 x1 y1
+        set bus [lindex [dict get $block buses bottom] 0]
+        list [expr {"metal3" in [layers_at $x0 $y0 $x1 $y1]}] \
+             [expr {"mimcap" in [layers_at $x0 $y0 $x1 $y1]}] \
+             [expr {"metal2" in [layers_at $x0 $bus $x1 [expr {$bus + 0.26}]]}]
+    } -result {1 0 1}
+
     test mim-pins "every plate has its pin on met2 and the dummy on met3" -body {
         variable block
         set found {}

@@ -1,0 +1,53 @@
+# switch_tg and switch_boot generator tests
+
+namespace eval leyden_test {
+    namespace import ::tcltest::*
+
+    # Option errors
+    foreach {id call pattern} {
+        tg_unknown   {leyden::switch_tg -wn 1 -size 2}          {*unknown option '-size'*accepted: -wn -wp -l -nf -wni -wpi -origin*}
+        tg_no_value  {leyden::switch_tg -wp}                    {*option -wp needs a value (0.42 to 100 um*}
+        tg_narrow    {leyden::switch_tg -wn 0.415}              {*option -wn: 0.415 is outside the accepted range (0.42 to 100 um*}
+        tg_short     {leyden::switch_tg -l 0.145}               {*option -l: 0.145 is outside the accepted range (0.15 to 100 um*}
+        tg_grid      {leyden::switch_tg -wpi 0.843}             {*option -wpi: 0.843 is off the 0.005 um grid*}
+        tg_nf_zero   {leyden::switch_tg -nf 0}                  {*option -nf: 0 is outside the accepted range (an integer from 1 to 50)*}
+        boot_unknown {leyden::switch_boot -w 1 -cap 4}          {*unknown option '-cap'*accepted: -w -l -nf -cunits -cunit -origin*}
+        boot_value   {leyden::switch_boot -cunits}              {*option -cunits needs a value (an integer from 4 to 64)*}
+        boot_units   {leyden::switch_boot -cunits 6}            {*option -cunits: 6 is not a multiple of 4*}
+        boot_few     {leyden::switch_boot -cunits 3}            {*option -cunits: 3 is outside the accepted range (an integer from 4 to 64)*}
+        boot_unit    {leyden::switch_boot -cunit 1.995}         {*option -cunit: 1.995 is outside the accepted range (2 to 30 um*}
+        boot_narrow  {leyden::switch_boot -w 0.4}               {*option -w: 0.4 is outside the accepted range (0.42 to 100 um*}
+    } {
+        test switch-option-$id "switch generators refuse $id" -body {
+            refused switch_$id $call
+        } -match glob -result [list 1 0 $pattern]
+    }
+
+    # Pins on met2 inside the bounding box
+    foreach {id call pins} {
+        tg   {leyden::switch_tg -wn 1 -wp 2}   {A CK Z vdd vss}
+        boot {leyden::switch_boot -w 1}        {CK IN OUT vdd vss}
+    } {
+        test switch-pins-$id "$id pins are on met2 inside the cell" -body {
+            fresh switch_pins_$id
+            set drawn [eval $call]
+            lassign [dict get $drawn bbox] bx0 by0 bx1 by1
+            set found {}
+            foreach pin [lsort [dict keys [dict get $drawn pins]]] {
+                lassign [dict get $drawn pins $pin] x0 y0 x1 y1
+                set inside [expr {$x0 >= $bx0 && $y0 >= $by0 && $x1 <= $bx1 && $y1 <= $by1}]
+                lappend found $pin [expr {$inside && "metal2" in [layers_at $x0 $y0 $x1 $y1]}]
+            }
+            list [lsort [dict keys [dict get $drawn pins]]] $found
+        } -result [list $pins [join [lmap p $pins {list $p 1}]]]
+    }
+
+    # The bounding box holds everything drawn
+    test switch-bbox "switch_boot's bounding box holds the cell" -body {
+        fresh switch_bbox
+        set drawn [leyden::switch_boot -w 1]
+        lassign [dict get $drawn bbox] bx0 by0 bx1 by1
+        lassign [cell_bbox] cx0 cy0 cx1 cy1
+        expr {$cx0 >= $bx0 - 0.001 && $cy0 >= $by0 - 0.001 && $cx1 <= $bx1 + 0.001 && $cy1 <= $by1 + 0.001}
+    } -result 1
+}

@@ -38,6 +38,8 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make netlists` | `build/netlist/CELL.spice` for every cell, in the form LVS wants |
 | `make unit` | the generator tests (tcltest inside Magic) and the Python tests |
 | `make check-rings` | the ring-closure check on every library cell |
+| `make check-stress` | the voltage across every device of the extracted `boot_1x` at ff, against 1.98 V |
+| `make hand-switch` | the operating point of `tg_1x` from its schematic netlist, for the hand comparison of its on-resistance |
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
@@ -70,6 +72,8 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 | `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, at least 0.27), `-width` (at least 0.23) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
 | `nmos_pair` | `-w` (per finger), `-l`, `-nf` (fingers of each device), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
 | `pmos_mirror` | `-w` (per finger), `-l` (source devices), `-lc` (cascodes), `-branches {name units ...}`, `-pattern {row ...}`, `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
+| `switch_tg` | `-wn`, `-wp` (per finger), `-l`, `-nf`, `-wni`, `-wpi` (the inverter), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
+| `switch_boot` | `-w` (per finger), `-l`, `-nf` (the switch), `-cunits` (C3 units, a multiple of 4), `-cunit` (their side), `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT in the topology of Abo and Gray, driven by CK alone, with C1, C2 and C3 as MIM arrays |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
@@ -87,6 +91,8 @@ A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic in `s
 The ring-closure check (`checks/ring_closure.py`) reads a GDS with KLayout and fails when a transistor gate is not enclosed by a closed tap ring of its kind (p-tap around an nfet, n-tap in an nwell around a pfet), or when a ring has a gap. It also fails on a layout with no gate, unless you pass `--min-gates 0` for a cell without transistors. Run it as
 
     python3 checks/ring_closure.py build/gds/mos_n1.gds
+
+The device-stress check (`checks/device_stress.py`) reads an ngspice raw file, ASCII or binary, with the netlist and the deck of a transient, and reports the largest gate-source, gate-drain or drain-source voltage of any MOSFET of an instance. With `--limit` it fails above that voltage. `make check-stress` runs it on the bootstrapped switch at ff, because `signoff` does not judge voltages across devices.
 
 The faults in `tests/faults/` are deliberate test bugs. `signoff run` plants each in a copy of the project and checks that a check or test that passes without it fails with it.
 
