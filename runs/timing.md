@@ -13,7 +13,17 @@ Measured on 2026-12-21 on a clean clone of main at commit "Share the layer probe
 | Library sign-off, inside that CI run | `signoff run signoff/library.toml` | 2 | 14 s |
 | Integrator sign-off, inside that CI run | `signoff run signoff/integrator.toml` | 2 | 2 s |
 
-The library run covers drc, lvs and pex of the four `mos` sample cells, the `mos_dc` bench at three corners and the `guard_ring_deleted` fault. The integrator run only finds its benches and layouts missing, so its time says nothing yet about the block's budget.
+The library run covers drc, lvs and pex of the four `mos` sample cells, the `mos_dc` bench at three corners and the `guard_ring_deleted` fault.
+
+Measured on 2026-12-21 on a clean clone of main at commit "switch_tg and switch_boot: transmission-gate and bootstrapped switches", with `taskset -c 0,1 ./.ci/run`:
+
+| Run | Cores | Wall time |
+|---|---|---|
+| Whole CI | 2 | 309 s |
+| Library sign-off, inside that CI run | 2 | 251 s, of which spec 238 s and faults 13 s |
+| Integrator sign-off, inside that CI run | 2 | 1 s |
+
+The library run now covers fourteen sample cells and the benches `mos_dc`, `mim_ratio` (40 mismatch samples), `pair_dc`, `mirror_dc`, `switch_ron` and `switch_track`, with the `guard_ring_deleted` and `cf_short_unit` faults. Its 251 s is within the 5 minutes that the plan's Build and CI section gives the library sign-off, with about 50 s to spare; the next bench added to the library run has to fit in that or the budget has to be met another way. The integrator run only finds its benches and layouts missing, so its time says nothing yet about the block's budget.
 
 ## One ngspice transient
 
