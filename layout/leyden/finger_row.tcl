@@ -199,6 +199,29 @@ proc leyden::finger_row {row} {
     return $result
 }
 
+# Centres of the units in rows drawn by draw_rows: pattern gives each
+# row's letters from the left, and each letter stands for `per` fingers in
+# turn after the row's first dummy. A unit's x is the middle of its two
+# middle fingers (of its one finger when per is 1), its y the middle of the
+# row's diffusion. Returns letter -> list of {x y} in um.
+proc leyden::unit_centres {drawn pattern per} {
+    set centres [dict create]
+    set a [expr {($per - 1) / 2}]
+    set b [expr {$per / 2}]
+    foreach text $pattern row [dict get $drawn rows] {
+        lassign [dict get $row diff] - y0 - y1
+        set y [um [expr {($y0 + $y1) / 2}]]
+        set xs [lrange [dict get $row centres] 1 end-1]
+        set i 0
+        foreach letter [split $text ""] {
+            set x [expr {([lindex $xs [expr {$i + $a}]] + [lindex $xs [expr {$i + $b}]]) / 2}]
+            dict lappend centres $letter [list [um $x] $y]
+            incr i $per
+        }
+    }
+    return $centres
+}
+
 # Draw finger rows one above another, join each net's straps with a met3
 # spine right of the rows when there is more than one row (a net with a
 # single strap gets one only if it is in always, for the caller to extend

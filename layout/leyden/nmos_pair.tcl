@@ -49,19 +49,10 @@ proc leyden::nmos_pair {args} {
     set ring [guard_ring -kind p -box [dict get $drawn bbox]]
 
     # Finger centres of each device, from the rows as drawn
-    set centres [dict create A {} B {}]
-    foreach text $pattern row [dict get $drawn rows] {
-        lassign [dict get $row diff] - y0 - y1
-        set y [um [expr {($y0 + $y1) / 2}]]
-        set xs [lrange [dict get $row centres] 1 end-1]
-        set i 0
-        foreach letter [split $text ""] {
-            for {set k 0} {$k < $per_unit} {incr k} {
-                dict lappend centres $letter [list [um [lindex $xs $i]] $y]
-                incr i
-            }
-        }
-    }
+    set fingers_of [lmap text $pattern {
+        join [lmap letter [split $text ""] {string repeat $letter $per_unit}] ""
+    }]
+    set centres [dict merge [dict create A {} B {}] [unit_centres $drawn $fingers_of 1]]
 
     set pins [dict get $drawn pins]
     dict set pins B [dict get $ring pins B]

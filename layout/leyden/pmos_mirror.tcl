@@ -55,21 +55,10 @@ proc leyden::pmos_mirror {args} {
     set ring [guard_ring -kind n -box [dict get $drawn bbox]]
 
     # Unit centres: the middle of each unit's four fingers
+    set by_letter [unit_centres $drawn $pattern 4]
     set units [dict create]
-    foreach name $names {
-        dict set units $name {}
-    }
-    foreach text $pattern row [dict get $drawn rows] {
-        lassign [dict get $row diff] - y0 - y1
-        set y [um [expr {($y0 + $y1) / 2}]]
-        set xs [lrange [dict get $row centres] 1 end-1]
-        set i 0
-        foreach letter [split $text ""] {
-            set name [lindex $names [lsearch $letters $letter]]
-            set x [expr {([lindex $xs [expr {$i + 1}]] + [lindex $xs [expr {$i + 2}]]) / 2}]
-            dict lappend units $name [list [um $x] $y]
-            incr i 4
-        }
+    foreach name $names letter $letters {
+        dict set units $name [expr {[dict exists $by_letter $letter] ? [dict get $by_letter $letter] : {}}]
     }
 
     set pins [dict get $drawn pins]
