@@ -28,7 +28,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - Transmission gates that pass a level near mid-rail reach hundreds of kOhm at ss, -40 C and 1.62 V, and miss the 0.1 % settling there.
      - serious, checked
      - No switch that must settle within one phase passes a level between about 0.7 V and 1.1 V. The input and zero-decision switches are bootstrapped, and the Cs OTA-plate switches are pfets at vcmi (1.2 V).
-     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 7.9 ns and 1.0 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (``runs/switches.md``). Not built yet: the integrator's shortest bench at the same crossing.
+     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 7.9 ns and 1.0 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (Switch figures, On-resistance over 0.3 V to 1.5 V). Not built yet: the integrator's shortest bench at the same crossing.
    * - R4
      - A calibration impulse of 2Vref is cancelled by the first OLE, and one of Vref puts its lines where decimation removes them, so P_Q no longer depends on the coefficients.
      - serious, checked
@@ -73,7 +73,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - The folded cascode's noise factor and the truncation in Q2 leave only 1 dB to 2 dB of margin at ss, 125 C and low capacitance.
      - minor
      - The model injects 11kT/Cs at the corner's temperature with Cs from the extracted netlist, and the study chooses Cs with at least 2 dB of margin (12 units to start).
-     - Partly. The sample array ``mim_csf`` realises Cs and Cf of both halves at 12 units each, and the row ``mim_unit_cap`` of ``signoff/library.toml`` measures 26.45 fF a unit at tt, 317.4 fF a capacitor with its wiring (``runs/mim_array.md``). Not built yet: the behavioural modulator and the noise bench. The plan requires the dynamic range printed with and without the injected noise, and the stretch noise row once the noise bench exists.
+     - Partly. The sample array ``mim_csf`` realises Cs and Cf of both halves at 12 units each, and the row ``mim_unit_cap`` of ``signoff/library.toml`` measures 26.45 fF a unit at tt, 317.4 fF a capacitor with its wiring (MIM array figures, Capacitance and ratio). Not built yet: the behavioural modulator and the noise bench. The plan requires the dynamic range printed with and without the injected noise, and the stretch noise row once the noise bench exists.
    * - R13
      - Every switch is open at t = 0, so the CMFB and summing nodes start floating and take 9 to 28 periods to settle, longer than the warm-up before the fit.
      - serious
@@ -93,7 +93,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
 Second review
 -------------
 
-A second review of the plan (issue 7) raised three more cases. None of the parts they concern is built yet, so each case was checked with the shortest run available. The first case was checked by hand, the second with the script ``benches/review/gain_drop_levels.py`` and the third with the ideal-element deck ``benches/review/reference_sign.sp``. The commands and their output are in ``runs/second_review.md``. All three cases held, and the table gives the fix for each.
+A second review of the plan (issue 7) raised three more cases. None of the parts they concern is built yet, so each case was checked with the shortest run available. The first case was checked by hand, the second with the script ``benches/review/gain_drop_levels.py`` and the third with the ideal-element deck ``benches/review/reference_sign.sp``. The commands and their output are in Second review of the plan (issue 7). All three cases held, and the table gives the fix for each.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -108,10 +108,10 @@ A second review of the plan (issue 7) raised three more cases. None of the parts
      - A bench measures both OLE thresholds at every corner, crossing and mismatch sample and fails when either is more than 50 mV from its nominal value. ``integrator_tran`` fails when a designated period makes another decision than the one intended (none for both designated steps).
      - Not built yet: the OLE, its threshold bench and ``integrator_tran``.
    * - 2
-     - The 11 levels of ``ota_dc`` take the edge gain between 0.4 V and 0.5 V, so a gain that falls with the square of the output reports about 1.92 % for a true 2.4 % drop and passes the 2 % row (``gain_drop_levels.py`` run in ``runs/second_review.md``).
+     - The 11 levels of ``ota_dc`` take the edge gain between 0.4 V and 0.5 V, so a gain that falls with the square of the output reports about 1.92 % for a true 2.4 % drop and passes the 2 % row (``gain_drop_levels.py`` run in Second review of the plan (issue 7), Case 2).
      - ``ota_dc`` adds levels 10 mV either side of -0.5 V, 0 V and +0.5 V and takes the edge and centre gains from those close pairs.
      - Not built yet: the OTA and ``ota_dc``.
    * - 3
-     - The crossed reference connection for 'over' adds 2Vref instead of subtracting it. With x = 0.3 V the output moved by +1.3 V where the plan's equation needs -0.7 V (``reference_sign.sp`` run in ``runs/second_review.md``), and renaming the outputs cannot repair it.
+     - The crossed reference connection for 'over' adds 2Vref instead of subtracting it. With x = 0.3 V the output moved by +1.3 V where the plan's equation needs -0.7 V (``reference_sign.sp`` run in Second review of the plan (issue 7), Case 3), and renaming the outputs cannot repair it.
      - For 'over' the inp plate goes to vrefp and the inn plate to vrefn (straight), for 'under' the connection is crossed, and for no decision both plates go to vcm.
      - Not built yet: the integrator top cell and ``integrator_tran``. The hand comparison of alpha and beta at tt must find beta near +1, which catches the swapped sign. ``benches/review/reference_sign.sp`` checks the connection on ideal elements only.

@@ -1,6 +1,6 @@
 # Second review of the plan (issue 7)
 
-The second review raised three cases against the plan (Leyden cells architecture). None of the OLE, the OTA, `ota_dc` or the integrator is built yet, so each case was checked with the shortest run that does not need them. Case 1 is a hand calculation, case 2 a NumPy script on an assumed OTA curve, and case 3 an ngspice deck of ideal elements. All three cases held. Their rows are in the second table of `doc/design_review.rst`.
+The second review raised three cases against the plan (Leyden cells architecture). None of the OLE, the OTA, `ota_dc` or the integrator is built yet, so each case was checked with the shortest run that does not need them. Case 1 is a hand calculation, case 2 a NumPy script on an assumed OTA curve, and case 3 an ngspice deck of ideal elements. All three cases held. Their rows are in the second table of the project's Design review.
 
 The runs were made with ngspice-45, Python 3.11.7 and NumPy 2.4.6, from a scratch folder outside the repository whose `.spiceinit` holds `set num_threads=1`. `$REPO` stands for the repository root. Neither run uses a random draw.
 
