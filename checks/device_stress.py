@@ -146,7 +146,7 @@ def main():
     parser = argparse.ArgumentParser(description="Largest gate-source, gate-drain or drain-source voltage of any MOSFET of an instance over a transient.")
     parser.add_argument("--netlist", required=True, help="netlist that holds the instance's subcircuit")
     parser.add_argument("--deck", required=True, help="deck with the instance line")
-    parser.add_argument("--raw", required=True, help="ngspice ASCII raw file of the transient")
+    parser.add_argument("--raw", required=True, help="ngspice raw file of the transient, ASCII or binary")
     parser.add_argument("--instance", default="X1")
     parser.add_argument("--limit", type=float, help="fail above this voltage")
     args = parser.parse_args()

@@ -118,6 +118,13 @@ proc leyden::contact_size {via} {
     error "leyden: no contact size for '$via'"
 }
 
+# Half the side, in grid steps, of the least square pad that meets an
+# area rule such as m3.6
+proc leyden::area_pad {name} {
+    variable grid_um
+    return [expr {int(ceil(sqrt([rule $name]) / 2 / $grid_um))}]
+}
+
 # Bottom-plate tab of a MIM unit beyond its capm edge: via2 kept capm.8
 # from the capm, the via2 cut and the met3 enclosure of the cut
 proc leyden::mim_tab {} {

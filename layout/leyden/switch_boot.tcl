@@ -36,7 +36,7 @@ proc leyden::switch_boot {args} {
     set small [steps 0.42]
     set one [steps 1.0]
     set width [steps 0.29]
-    set ring_gap [expr {2 * ([rule_grid difftap.3] + $width) + [rule_grid difftap.10] + [rule_grid difftap.11]}]
+    set ring_gap [ring_gap $width]
     set well_gap [expr {2 * ([rule_grid difftap.3] + $width + [rule_grid difftap.10]) + [rule_grid nwell.2a]}]
 
     # Rows from the top: M5 in its T ring, M4 and the inverter pfet in the
@@ -98,7 +98,7 @@ proc leyden::switch_boot {args} {
     foreach array [list $c3 $c12] tops {{ca T cb T} {c1 E c2 D}} bottoms {{ca Bt cb Bt} {c1 CK c2 CKB}} {
         lappend jumpers {*}[mim_jumpers $array $tops $bottoms $reach]
     }
-    set pad [expr {int(ceil(sqrt([rule m3.6]) / 2 / $leyden::grid_um))}]
+    set pad [area_pad m3.6]
     foreach {net x y} $jumpers {
         lassign [dict get $spines $net] sx0 sy0 sx1 sy1
         set land [expr {[mim_track] / 2 + [rule_grid via3.5] - [rule_grid via3.4]}]
@@ -123,7 +123,7 @@ proc leyden::switch_boot {args} {
 proc leyden::mim_jumpers {array tops bottoms reach} {
     set v2 [contact_size via2]
     set m2_over_v2 [expr {[rule_grid via2.4a] - [rule_grid via2.4]}]
-    set pad [expr {int(ceil(sqrt([rule m3.6]) / 2 / $leyden::grid_um))}]
+    set pad [area_pad m3.6]
     set step [expr {max(2 * [mim_track], 2 * $pad + [rule_grid m3.2])}]
     set starts {}
 
@@ -196,7 +196,7 @@ proc leyden::jumper {points} {
     set v3 [contact_size via3]
     set half [expr {$track / 2}]
     set m2_pad [expr {[rule_grid via2.1a] / 2 + [rule_grid via2.4a]}]
-    set m3_pad [expr {int(ceil(sqrt([rule m3.6]) / 2 / $leyden::grid_um))}]
+    set m3_pad [area_pad m3.6]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
         if {$x1 eq ""} {
             break

@@ -30,7 +30,7 @@ proc leyden::switch_tg {args} {
         [inverter_row nfet [steps $wni] $Lmin vss] \
         [switch_row nfet [steps $wn] $L $nf A Z CK] \
     ]
-    set gap [expr {2 * ([rule_grid difftap.3] + $width) + [rule_grid difftap.10] + [rule_grid difftap.11]}]
+    set gap [ring_gap $width]
     lset rows 1 [dict merge [lindex $rows 1] [dict create space $gap]]
 
     set drawn [draw_rows $rows [lmap v $origin {steps $v}] {A Z CK CKB vdd vss}]
@@ -73,6 +73,14 @@ proc leyden::inverter_row {type w l supply {space 0}} {
     return [dict create type $type w $w columns [list $supply $supply CKB CKB] \
         fingers [list [list dummy $l] [list top $l] [list dummy $l]] \
         top {CKB CK} bottom [list $supply] gates {top CK} space $space]
+}
+
+# Room between two groups of rows in rings of the given width (grid
+# steps) in the substrate, one of them an n-tap ring in its nwell: each
+# ring's tap space and width, the nwell's enclosure of the n-tap and the
+# nwell's space to the p-tap
+proc leyden::ring_gap {width} {
+    return [expr {2 * ([rule_grid difftap.3] + $width) + [rule_grid difftap.10] + [rule_grid difftap.11]}]
 }
 
 # Guard ring around a group of placed rows (bboxes in grid steps)
