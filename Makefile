@@ -18,7 +18,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-run
+.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-stress hand-run
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -48,6 +48,19 @@ build/netlist/%.spice: schematic/%.sch $(wildcard sizing/*.tcl)
 		--tcl "set undo_type memory; source $(SIZING_$*); set top_subckt 1; set lvs_netlist 1" \
 		-o build/netlist -N $*.spice $< > build/log/$*.xschem.log 2>&1 || { cat build/log/$*.xschem.log; exit 1; }
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+	@! grep -n -E 'tcleval|\$$' $@
+
+# The bootstrapped samples share one schematic: boot_KEY takes M11 and C3
+# from boot(KEY,...) in sizing/library.tcl and its helpers from the
+# generator's own sizes
+build/netlist/boot_%.spice: schematic/switch_boot.sch layout/leyden/switch_boot_sizes.tcl sizing/library.tcl
+	@mkdir -p build/netlist build/log $(HOME)/.xschem
+	@echo "netlist boot_$*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl "set undo_type memory; source layout/leyden/switch_boot_sizes.tcl; source sizing/library.tcl; set key $*; set top_subckt 1; set lvs_netlist 1" \
+		-o build/netlist -N boot_$*.spice $< > build/log/boot_$*.xschem.log 2>&1 || { cat build/log/boot_$*.xschem.log; exit 1; }
+	@sed -i 's/^\.subckt switch_boot /.subckt boot_$* /' $@
+	@test -s $@ && grep -q '^\.subckt boot_$* ' $@
 	@! grep -n -E 'tcleval|\$$' $@
 
 # Unit tests
@@ -100,31 +113,69 @@ hand-run:
 	@cd build/hand && ngspice -b $(DECK).sp > $(DECK).log 2>&1; status=$$?; \
 		grep -E '^[a-z_]+ = ' $(DECK).log; exit $$status
 
-# Voltage across every device of the extracted boot_1x at ff, 1.98 V and
-# -40 C, against 1.98 V. A miss listed in signoff/pending as
-# part:switch_boot:stress is reported without failing; a listed row that
-# no longer misses fails, so that the row is removed.
+# Voltage across every device of the extracted boot_1x against 1.98 V,
+# and its excess over the switch's own inverter and load drawn apart in
+# the same deck (design review N5), in three cases: a hard start at ff,
+# 1.98 V and -40 C, the hot crossing ff, 125 C, 1.62 V, and a power-up with
+# vdd ramping from 0 V over 10 us at ff and -40 C. Each case's fields:
+# process, resistor and capacitor corner, temperature, vdd, the supply at
+# t = 0, its rise time and the run's length.
 STRESS := build/stress
-check-stress: layouts
-	@mkdir -p $(STRESS)
+STRESS_CASES := cold hot ramp
+stress_cold := ff low -40 1.98 1.98 1n 5u
+stress_hot := ff low 125 1.62 1.62 1n 5u
+stress_ramp := ff low -40 1.98 0 10u 15u
+
+build/extracted/boot_1x.spice: build/gds/boot_1x.gds build/netlist/boot_1x.spice
 	@signoff extract signoff/library.toml boot_1x
-	@cp build/extracted/boot_1x.spice $(STRESS)/cells.spice
-	@cp benches/switch_stress.sp $(STRESS)/
-	@{ echo '* ff, 1.98 V, -40 C, res low, cap low'; \
+
+$(STRESS)/%/stress.raw: build/extracted/boot_1x.spice benches/switch_stress.sp checks/reference_inverter.py
+	@mkdir -p $(@D)
+	@cp build/extracted/boot_1x.spice $(@D)/cells.spice
+	@cp benches/switch_stress.sp $(@D)/
+	@$(PYTHON) checks/reference_inverter.py --netlist $(@D)/cells.spice --subckt boot_1x \
+		--input CK --output ckb --write $(@D)/reference.spice
+	@set -- $(stress_$*); \
+	{ echo "* $*: $$1, $$3 C, $$4 V from $$5 V over $$6"; \
 	  for p in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do echo ".param $$p"; done; \
-	  for f in continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
+	  for f in continuous/parameters_fet_$$1 continuous/parameters_res_$$2 continuous/parameters_cap_$$2 \
 	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
-	    continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
-	    rescap/res_low__cap_low rescap/res_low__cap_low__lin; do \
+	    continuous/models_resistors continuous/models_capacitors corners/$$1 corners/$$1/specialized_cells \
+	    rescap/res_$$2__cap_$$2 rescap/res_$$2__cap_$$2__lin; do \
 	    echo ".include $(PDK_ROOT)/sky130A/libs.tech/combined/$$f.spice"; done; \
-	  echo '.temp -40'; echo '.param vdd=1.98'; } > $(STRESS)/corner.spice
-	@echo "check-stress: ngspice at ff on the extracted boot_1x"
-	@cd $(STRESS) && ngspice -b switch_stress.sp > switch_stress.log 2>&1 || { tail -20 switch_stress.log; exit 1; }
-	@listed=$$(grep -c '^part:switch_boot:stress ' signoff/pending); \
-	if $(PYTHON) checks/device_stress.py --netlist $(STRESS)/cells.spice --deck $(STRESS)/switch_stress.sp \
-		--raw $(STRESS)/stress.raw --limit 1.98; then \
-		if [ $$listed -gt 0 ]; then echo "check-stress: part:switch_boot:stress no longer misses; remove the row"; exit 1; fi; \
-	else status=$$?; \
-		if [ $$listed -gt 0 ]; then echo "check-stress: LISTED MISS, part:switch_boot:stress in signoff/pending"; \
-		else exit $$status; fi; \
-	fi
+	  echo ".temp $$3"; echo ".param vdd=$$4 vstart=$$5 tramp=$$6 tstop=$$7"; } > $(@D)/corner.spice
+	@echo "check-stress: ngspice on the extracted boot_1x, case $*"
+	@cd $(@D) && start=$$(date +%s) && { ngspice -b switch_stress.sp > switch_stress.log 2>&1 || { tail -20 switch_stress.log; exit 1; }; } && \
+		echo "wall time of check-stress case $*: $$(( $$(date +%s) - start )) s"
+	@test -s $@
+
+# A miss listed in signoff/pending (part:switch_boot:stress for the peak,
+# part:switch_boot:stress_excess for the excess) is reported without
+# failing; a listed row that no longer misses fails, so that it is removed.
+check-stress: $(STRESS_CASES:%=$(STRESS)/%/stress.raw)
+	@peak=0; excess=0; \
+	for case in $(STRESS_CASES); do \
+		dir=$(STRESS)/$$case; echo "check-stress: case $$case"; \
+		$(PYTHON) checks/device_stress.py --netlist $$dir/cells.spice --netlist $$dir/reference.spice \
+			--deck $$dir/switch_stress.sp --raw $$dir/stress.raw --reference X2 --limit 1.98 --excess-limit 0 \
+			> $$dir/check.txt; status=$$?; \
+		cat $$dir/check.txt; \
+		[ $$status -le 1 ] || exit 1; \
+		if grep -q 'FAIL, peak' $$dir/check.txt; then peak=1; fi; \
+		if grep -q 'FAIL, excess' $$dir/check.txt; then excess=1; fi; \
+	done; \
+	for row in stress:$$peak stress_excess:$$excess; do \
+		key=part:switch_boot:$${row%:*}; miss=$${row#*:}; \
+		listed=$$(grep -c "^$$key " signoff/pending); \
+		if [ $$miss = 1 ] && [ $$listed -gt 0 ]; then echo "check-stress: LISTED MISS, $$key in signoff/pending"; \
+		elif [ $$miss = 1 ]; then echo "check-stress: FAIL, $$key"; exit 1; \
+		elif [ $$listed -gt 0 ]; then echo "check-stress: $$key no longer misses; remove the row"; exit 1; \
+		else echo "check-stress: $$key met"; fi; \
+	done
+
+# The stress check's reference and one device's peak at ff, against a plain
+# inverter with a load lumped by hand and against ngspice's own reading
+hand-stress: $(STRESS)/cold/stress.raw
+	@cp benches/hand/stress_reference.sp $(STRESS)/cold/
+	@cd $(STRESS)/cold && ngspice -b stress_reference.sp > stress_reference.log 2>&1; status=$$?; \
+		grep -E '^[a-z0-9_]+ = ' stress_reference.log; exit $$status

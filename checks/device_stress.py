@@ -29,31 +29,33 @@ def logical_lines(text):
     return lines
 
 
-def read_subckt(path, name):
-    """Ports and MOSFET terminals (d, g, s) of one subcircuit."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise CheckError(f"cannot read netlist: {error}")
-    ports, devices, inside = None, [], False
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            ports, inside = [w.lower() for w in words[2:]], True
-        elif head == ".ends" and inside:
-            inside = False
-        elif inside and head.startswith("x"):
-            model = next((i for i, w in enumerate(words) if MOSFET.match(w)), None)
-            if model is not None:
-                if model != 5:
-                    raise CheckError(f"MOSFET {words[0]} has {model - 1} terminals, expected 4")
-                devices.append((words[0], [w.lower() for w in words[1:4]]))
-    if ports is None:
-        raise CheckError(f"no subcircuit {name} in {path}")
-    if not devices:
-        raise CheckError(f"subcircuit {name} holds no MOSFET")
-    return ports, devices
+def read_subckt(paths, name):
+    """Ports and MOSFET terminals (d, g, s) of one subcircuit, from the first of the files that holds it."""
+    for path in paths:
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise CheckError(f"cannot read netlist: {error}")
+        ports, devices, inside = None, [], False
+        for line in logical_lines(text):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                ports, inside = [w.lower() for w in words[2:]], True
+            elif head == ".ends" and inside:
+                inside = False
+            elif inside and head.startswith("x"):
+                model = next((i for i, w in enumerate(words) if MOSFET.match(w)), None)
+                if model is not None:
+                    if model != 5:
+                        raise CheckError(f"MOSFET {words[0]} has {model - 1} terminals, expected 4")
+                    devices.append((words[0], [w.lower() for w in words[1:4]]))
+        if ports is None:
+            continue
+        if not devices:
+            raise CheckError(f"subcircuit {name} holds no MOSFET")
+        return ports, devices
+    raise CheckError(f"no subcircuit {name} in {', '.join(paths)}")
 
 
 def read_instance(path, instance):
@@ -120,47 +122,73 @@ def waveform(data, node, points):
     raise CheckError(f"no waveform of node {node}")
 
 
-def stress(netlist, deck, raw, instance):
+def peaks(netlists, deck, data, points, instance):
+    """Largest voltage and its pair for each MOSFET of an instance: [(value, device, pair, nets d g s)]."""
     name, connections = read_instance(deck, instance)
-    ports, devices = read_subckt(netlist, name)
+    ports, devices = read_subckt(netlists, name)
     if len(connections) != len(ports):
         raise CheckError(f"{instance} connects {len(connections)} nodes to {len(ports)} ports of {name}")
     outside = dict(zip(ports, connections))
-    data = read_raw(raw)
-    points = len(next(iter(data.values())))
-    worst = (-1.0, None, None)
+    found = []
     for device, (d, g, s) in devices:
         wave = {}
+        nets = f"{d} {g} {s}"
         for terminal, net in (("d", d), ("g", g), ("s", s)):
             node = outside.get(net, f"{instance.lower()}.{net}")
             wave[terminal] = waveform(data, node, points)
+        worst = (-1.0, device, None, nets)
         for pair in ("gs", "gd", "ds"):
             a, b = wave[pair[0]], wave[pair[1]]
             value = max(abs(x - y) for x, y in zip(a, b))
             if value > worst[0]:
-                worst = (value, device, pair)
-    return worst, len(devices)
+                worst = (value, device, pair, nets)
+        found.append(worst)
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Largest gate-source, gate-drain or drain-source voltage of any MOSFET of an instance over a transient.")
-    parser.add_argument("--netlist", required=True, help="netlist that holds the instance's subcircuit")
-    parser.add_argument("--deck", required=True, help="deck with the instance line")
+    parser = argparse.ArgumentParser(description="Largest gate-source, gate-drain or drain-source voltage of each MOSFET of an instance over a transient, and its excess over a reference instance.")
+    parser.add_argument("--netlist", required=True, action="append", help="netlist that holds the subcircuits; may be given more than once")
+    parser.add_argument("--deck", required=True, help="deck with the instance lines")
     parser.add_argument("--raw", required=True, help="ngspice raw file of the transient, ASCII or binary")
     parser.add_argument("--instance", default="X1")
     parser.add_argument("--limit", type=float, help="fail above this voltage")
+    parser.add_argument("--reference", help="instance whose largest voltage each device of --instance is compared with")
+    parser.add_argument("--excess-limit", type=float, help="fail where a device exceeds the reference by more than this")
     args = parser.parse_args()
+    if args.excess_limit is not None and args.reference is None:
+        parser.error("--excess-limit needs --reference")
     try:
-        (value, device, pair), count = stress(args.netlist, args.deck, args.raw, args.instance)
+        data = read_raw(args.raw)
+        points = len(next(iter(data.values())))
+        found = sorted(peaks(args.netlist, args.deck, data, points, args.instance), key=lambda item: -item[0])
+        reference = None
+        if args.reference:
+            reference = max(peaks(args.netlist, args.deck, data, points, args.reference), key=lambda item: item[0])
     except CheckError as error:
-        print(f"device_stress: FAIL, {error}")
-        return 1
-    print(f"device_stress: {count} MOSFETs, largest V{pair} {value:.4f} V on {device}")
+        print(f"device_stress: ERROR, {error}")
+        return 2
+
+    value, device, pair, _ = found[0]
+    print(f"device_stress: {len(found)} MOSFETs of {args.instance}, largest V{pair} {value:.4f} V on {device}")
+    if reference:
+        print(f"device_stress: reference {args.reference}, largest V{reference[2]} {reference[0]:.4f} V on {reference[1]}")
+        print(f"  {'device':<8} {'drain gate source':<22} {'pair':<5} {'peak V':>8} {'excess V':>9}")
+        for v, d, p, nets in found:
+            print(f"  {d:<8} {nets:<22} V{p:<4} {v:8.4f} {v - reference[0]:+9.4f}")
     print(f"max_device_v = {value:.6g}")
+    status = 0
+    if reference:
+        excess = value - reference[0]
+        print(f"reference_v = {reference[0]:.6g}")
+        print(f"max_excess_v = {excess:.6g}")
+        if args.excess_limit is not None and excess > args.excess_limit:
+            print(f"device_stress: FAIL, excess {excess:.4f} V over the reference exceeds {args.excess_limit} V")
+            status = 1
     if args.limit is not None and value > args.limit:
-        print(f"device_stress: FAIL, {value:.4f} V exceeds {args.limit} V")
-        return 1
-    return 0
+        print(f"device_stress: FAIL, peak {value:.4f} V exceeds {args.limit} V")
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Of the review of the next blocks, N5 is covered. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -28,7 +28,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - Transmission gates that pass a level near mid-rail reach hundreds of kOhm at ss, -40 C and 1.62 V, and miss the 0.1 % settling there.
      - serious, checked
      - No switch that must settle within one phase passes a level between about 0.7 V and 1.1 V. The input and zero-decision switches are bootstrapped, and the Cs OTA-plate switches are pfets at vcmi (1.2 V).
-     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 7.9 ns and 1.0 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (Switch figures, On-resistance over 0.3 V to 1.5 V). Not built yet: the integrator's shortest bench at the same crossing.
+     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 4.3 ns and 0.8 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (Switch figures, On-resistance over 0.3 V to 1.5 V). Not built yet: the integrator's shortest bench at the same crossing.
    * - R4
      - A calibration impulse of 2Vref is cancelled by the first OLE, and one of Vref puts its lines where decimation removes them, so P_Q no longer depends on the coefficients.
      - serious, checked
@@ -89,6 +89,46 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - minor
      - The Cf patch disconnects one unit in the layout script and leaves it drawn, so LVS sees 7 units against 8. The ring fault is planted on a cell with exactly one ring.
      - Ring fault: the ``guard_ring_deleted`` [[fault]] entry in ``signoff/library.toml``, which runs the ring-closure check on ``mos_n1`` with its one guard ring deleted. Cf fault: the ``cf_short_unit`` [[fault]] entry, which cuts the bottom-plate via2 of one ``cfp`` unit of ``mim_csf`` in its layout script and leaves the unit drawn. The generator still runs, and the planted copy fails on the lvs item (5 capacitors in the layout against 4 in the schematic, with one bottom plate on a net of its own).
+
+Review of the next blocks
+-------------------------
+
+Before the bias, the OTA, the comparator and the estimator were designed, the plan and the measured library were reviewed once more (Design review of the plan, Review of the next blocks). The table takes each finding to its fix and to the test or run that covers it.
+
+.. list-table:: Findings of the review of the next blocks
+   :header-rows: 1
+   :widths: 5 27 9 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - An open-loop ``ota_dc`` makes the OTA supply the CMFB refresh charge as a steady current, so it reads gm (Rout parallel 1/(fs Cr)), 54.8 dB for a 60 dB OTA with one 26 fF unit.
+     - serious, checked
+     - ``ota_dc`` holds the OTA in the integrator's own Cs and Cf connection, drives the input through Cs and takes the gain from end-of-phase-2 samples.
+     - Not built yet: the OTA and ``ota_dc``. The plan requires ``ota_dc`` within 3 dB of gm Rout from the operating point at tt, and within 30 % of 1/(1 - alpha) from ``integrator_tran``.
+   * - N2
+     - Sweeps of the two output stacks read a differential gain drop of 4.7 % to 13.8 % at tt and up to 30 % at ss 125 C over plus or minus 0.25 V per side, although every device stays in saturation.
+     - serious
+     - The drop is budgeted from R(V) sweeps of the candidate stacks at tt, ss 125 C and the hot crossing before the OTA is laid out, and the topology is chosen from them.
+     - Not built yet: the OTA. The plan requires the sweeps in the OTA's report and ``ota_dc`` at every corner and sample.
+   * - N3
+     - ngspice ignores tc1 and tc2 of res_xhigh_po, whose body value depends on its own voltage, so the constant-gm current reads 1.03 times its tt value at ss where the coefficients give 1.61 times.
+     - serious, checked
+     - Every temperature figure of the bias is also run with a copy of the resistor whose value carries tc1 and tc2 through ``temper``, and the gap stands as a 'tool:' row in ``signoff/pending``.
+     - Not built yet: the bias and its benches.
+   * - N4
+     - Designated settling steps that start at y + x = plus or minus 0.45 V let a threshold that errs by 48 mV fire on a 3 mV state error, and ``integrator_tran`` then fails with every limit met.
+     - minor
+     - Each designated step starts from y = -0.5 V with x = +0.9 V, or the reverse, so y + x lies 100 mV inside the nominal threshold.
+     - Not built yet: ``integrator_tran``.
+   * - N5
+     - A plain inverter of 2 um and 4 um at ff, -40 C and 1.98 V overshoots to 1.985 V on its own 0.5 ns edge, so no repair of the bootstrapped switch can bring every device below 1.98 V.
+     - serious, checked
+     - The stress check keeps its 1.98 V limit and its peak, and also reports each device's excess over the switch's own inverter and load, drawn apart in the same deck. The repair aims at that excess.
+     - ``make check-stress`` on the extracted ``boot_1x`` at ff, -40 C, 1.98 V (hard start), at the hot crossing ff, 125 C, 1.62 V, and with vdd ramping from 0 V over 10 us, each with the reference inverter copied from the extraction by ``checks/reference_inverter.py``. The redrawn switch peaks at 2.027 V, 0.022 V over its inverter's 2.005 V, and at 1.653 V at the hot crossing, 0.007 V over (Switch figures, Device stress). ``make hand-stress`` compares the reference with a plain inverter under a load lumped by hand. Both peaks stay listed in ``signoff/pending`` as ``part:switch_boot:stress`` and ``part:switch_boot:stress_excess``.
 
 Second review
 -------------

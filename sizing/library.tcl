@@ -49,8 +49,8 @@ array set tg {
 }
 
 # Bootstrapped switches: main switch width per finger, length and fingers,
-# and the bootstrap capacitor's MIM units and unit side; the helper devices
-# are sized inside the generator
+# and the bootstrap capacitor's MIM units and unit side. The helper devices'
+# sizes are the generator's own, in layout/leyden/switch_boot_sizes.tcl.
 array set boot {
     1x,w 1.0  1x,l 0.15  1x,nf 1  1x,cunits 8   1x,cunit 3.0
     2x,w 2.0  2x,l 0.15  2x,nf 2  2x,cunits 12  2x,cunit 3.0

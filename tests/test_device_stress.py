@@ -42,7 +42,7 @@ def write_raw(path, rows, binary=False, names=NODES):
                 stream.write((f" {t}\t" + "\n\t".join(values) + "\n").encode())
 
 
-class DeviceStressTest(unittest.TestCase):
+class StressCase(unittest.TestCase):
 
     def setUp(self):
         self.temporary = tempfile.TemporaryDirectory(prefix="device_stress_")
@@ -74,6 +74,10 @@ class DeviceStressTest(unittest.TestCase):
         return [{"in": 0.3, "out": 1.98, "vdd": 1.98, "x1.n1": 0.3, "x1.g1": 1.0, "x1.g2": 1.98},
                 {"in": 0.3, "out": 1.98, "vdd": 1.98, "x1.n1": 0.3, "x1.g1": 0.3 + peak, "x1.g2": 1.98},
                 {"in": 0.3, "out": 1.98, "vdd": 1.98, "x1.n1": 0.3, "x1.g1": 0.5, "x1.g2": 1.98}]
+
+
+
+class DeviceStressTest(StressCase):
 
     def test_just_past_the_limit_fails(self):
         result = self.run_check(*self.files(self.rows(1.981)), "--limit", "1.98")
@@ -108,8 +112,8 @@ class DeviceStressTest(unittest.TestCase):
                 paths = [netlist, deck, raw]
                 paths[index] = os.path.join(self.folder, "missing")
                 result = self.run_check(*paths)
-                self.assertEqual(result.returncode, 1)
-                self.assertIn("FAIL", result.stdout)
+                self.assertEqual(result.returncode, 2)
+                self.assertIn("ERROR", result.stdout)
 
     def test_garbled_raw_fails(self):
         netlist, deck, raw = self.files(self.rows(1.0))
@@ -121,19 +125,92 @@ class DeviceStressTest(unittest.TestCase):
                 with open(raw, "wb") as stream:
                     stream.write(data)
                 result = self.run_check(netlist, deck, raw)
-                self.assertEqual(result.returncode, 1)
-                self.assertIn("FAIL", result.stdout)
+                self.assertEqual(result.returncode, 2)
+                self.assertIn("ERROR", result.stdout)
 
     def test_missing_node_fails(self):
         names = [n for n in NODES if n != "x1.g1"]
         result = self.run_check(*self.files(self.rows(1.0), names=names))
-        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.returncode, 2)
         self.assertIn("no waveform of node x1.g1", result.stdout)
 
     def test_no_mosfet_fails(self):
         result = self.run_check(*self.files(self.rows(1.0), first="R0 a b 1k", second="C0 a b 1f"))
-        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.returncode, 2)
         self.assertIn("holds no MOSFET", result.stdout)
+
+
+
+# A reference inverter beside the device under test: its two devices peak
+# at y - vss and vdd - y, set by the node ref.y of each row
+REFERENCE = """* reference
+.subckt inv a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+.ends
+"""
+REFERENCE_DECK = "* bench\nX1 in out vdd 0 dut\nX2 in ref vdd 0 inv\n.end\n"
+
+
+class ReferenceTest(StressCase):
+
+    def files(self, rows, **extra):
+        netlist, deck, raw = super().files(rows, names=NODES + ["ref"])
+        reference = os.path.join(self.folder, "reference.spice")
+        with open(reference, "w") as stream:
+            stream.write(REFERENCE)
+        with open(deck, "w") as stream:
+            stream.write(REFERENCE_DECK)
+        return netlist, reference, deck, raw
+
+    def run_reference(self, netlist, reference, deck, raw, *extra):
+        return self.run_check(netlist, deck, raw, "--netlist", reference, "--reference", "X2", *extra)
+
+    # The device under test peaks at peak on the nfet's Vgs; the reference's
+    # node ref sits at high, so its nfet reaches high and its pfet 1.98 - low
+    def reference_rows(self, peak, high, low=0.0):
+        rows = self.rows(peak)
+        rows[0]["ref"] = high
+        rows[1]["ref"] = 1.0
+        rows[2]["ref"] = low
+        return rows
+
+    def test_excess_just_past_the_limit_fails(self):
+        result = self.run_reference(*self.files(self.reference_rows(1.992, 1.991)), "--excess-limit", "0")
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("FAIL, excess", result.stdout)
+        self.assertIn("reference_v = 1.991", result.stdout)
+        self.assertIn("max_excess_v = 0.001", result.stdout)
+
+    def test_excess_just_below_the_limit_passes(self):
+        result = self.run_reference(*self.files(self.reference_rows(1.990, 1.991)), "--excess-limit", "0")
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("max_excess_v = -0.001", result.stdout)
+
+    def test_reference_takes_its_larger_device_in_both_orders(self):
+        # nfet high against pfet 1.98 - low, each the larger once
+        for high, low, expected in ((1.95, 0.1, "1.95"), (1.7, -0.02, "2")):
+            with self.subTest(high=high, low=low):
+                result = self.run_reference(*self.files(self.reference_rows(1.5, high, low)))
+                self.assertEqual(result.returncode, 0, result.stdout)
+                self.assertIn(f"reference_v = {expected}", result.stdout)
+
+    def test_peak_and_excess_fail_apart(self):
+        result = self.run_reference(*self.files(self.reference_rows(1.985, 1.99)), "--limit", "1.98", "--excess-limit", "0")
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("FAIL, peak", result.stdout)
+        self.assertNotIn("FAIL, excess", result.stdout)
+
+    def test_missing_reference_fails(self):
+        netlist, reference, deck, raw = self.files(self.reference_rows(1.5, 1.9))
+        result = self.run_check(netlist, deck, raw, "--reference", "X2")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("no subcircuit inv", result.stdout)
+
+    def test_excess_limit_needs_a_reference(self):
+        netlist, reference, deck, raw = self.files(self.reference_rows(1.5, 1.9))
+        result = self.run_check(netlist, deck, raw, "--excess-limit", "0")
+        self.assertEqual(result.returncode, 2)
 
 
 if __name__ == "__main__":

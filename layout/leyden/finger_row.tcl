@@ -222,25 +222,49 @@ proc leyden::unit_centres {drawn pattern per} {
     return $centres
 }
 
-# Draw finger rows one above another, join each net's straps with a met3
+# Draw finger rows one above another, join each net's straps with a
 # spine right of the rows when there is more than one row (a net with a
 # single strap gets one only if it is in always, for the caller to extend
-# and reach from elsewhere), and return the
-# rows (each with its bbox in grid steps), the spines (net -> box in grid
-# steps), the bbox, a met2 pin on the first strap of each net from the top
-# row down, and each row's diffusion and dummy finger centres in um
-proc leyden::draw_rows {rows origin nets {always {}}} {
+# and reach from elsewhere), and return the rows (each with its bbox in grid
+# steps), the spines (net -> box in grid steps), the bbox, a met2 pin on
+# the first strap of each net from the top row down, and each row's
+# diffusion and dummy finger centres in um. Spines are on met3, or on met1
+# to leave met3 free over the rows; clear is extra room in grid steps
+# between the rows and the first spine, such as for a guard ring.
+proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
     lassign $origin ox oy
     set gap [rule_grid m1.2]
-    set v2 [contact_size via2]
-    set m3_over_v2 [expr {[rule_grid m3.4] - [rule_grid via2.4]}]
-    set spine [expr {$v2 + 2 * $m3_over_v2}]
-    set spine_pitch [expr {$spine + [rule_grid m3.2]}]
+
+    # Spine geometry: the via, the metal beside it and beyond its ends,
+    # the spacing, and the strap's enclosure of the via along the strap
+    switch -- $layer {
+        m3 {
+            set via via2
+            set side [expr {[rule_grid m3.4] - [rule_grid via2.4]}]
+            set end_over $side
+            set space [rule_grid m3.2]
+            set strap_over [expr {[rule_grid via2.4a] - [rule_grid via2.4]}]
+        }
+        m1 {
+            set via via1
+            set side 0
+            set end_over [expr {[rule_grid via.5a] - [rule_grid via.4a]}]
+            set space [rule_grid m1.2]
+            set strap_over [expr {[rule_grid m2.5] - [rule_grid m2.4]}]
+        }
+        default {
+            error "leyden: no spine layer '$layer'"
+        }
+    }
+    set cut [contact_size $via]
+    set spine [expr {$cut + 2 * $side}]
+    set spine_pitch [expr {$spine + $space}]
 
     # Lay out the rows bottom up with the top row first in the list: draw
     # each once with every layer locked to learn its size. A row's key
     # space adds room below it, for a ring between groups of rows.
     pushbox
+    set saved_snap [snap]
     snap internal
     set sizes {}
     set width 0
@@ -266,12 +290,13 @@ proc leyden::draw_rows {rows origin nets {always {}}} {
     set top [expr {$y - $gap}]
     set right [expr {$ox + $width}]
 
-    # Join the rows with met3 spines
+    # Join the rows with spines
     set spines [dict create]
+    set first [expr {$ox + $width + $clear + $space}]
     if {[llength $rows] > 1} {
         set k 0
         foreach net $nets {
-            set sx [expr {$ox + $width + [rule_grid m3.2] + $k * $spine_pitch}]
+            set sx [expr {$first + $k * $spine_pitch}]
             set ys {}
             set count 0
             foreach row $drawn {
@@ -291,21 +316,20 @@ proc leyden::draw_rows {rows origin nets {always {}}} {
                 foreach strap [dict get $row straps $net] {
                     lassign $strap x0 y0 x1 y1
                     set cy [expr {($y0 + $y1) / 2}]
-                    set vx [expr {$sx + $m3_over_v2}]
+                    set vx [expr {$sx + $side}]
                     lappend ys $cy
-                    paint_rect via2 $vx [expr {$cy - $v2 / 2}] [expr {$vx + $v2}] [expr {$cy - $v2 / 2 + $v2}]
+                    paint_rect $via $vx [expr {$cy - $cut / 2}] [expr {$vx + $cut}] [expr {$cy - $cut / 2 + $cut}]
                 }
             }
-            set box [list $sx [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2 - $m3_over_v2}] \
-                [expr {$sx + $spine}] [expr {[tcl::mathfunc::max {*}$ys] - $v2 / 2 + $v2 + $m3_over_v2}]]
-            paint_rect m3 {*}$box
+            set box [list $sx [expr {[tcl::mathfunc::min {*}$ys] - $cut / 2 - $end_over}] \
+                [expr {$sx + $spine}] [expr {[tcl::mathfunc::max {*}$ys] - $cut / 2 + $cut + $end_over}]]
+            paint_rect $layer {*}$box
             dict set spines $net $box
             incr k
         }
 
         # Run every strap across all spines
-        set m2_over_v2 [expr {[rule_grid via2.4a] - [rule_grid via2.4]}]
-        set end [expr {$ox + $width + $k * $spine_pitch - $m3_over_v2 + $m2_over_v2}]
+        set end [expr {$first - $space + $k * $spine_pitch - $side + $strap_over}]
         foreach row $drawn {
             dict for {net straps} [dict get $row straps] {
                 foreach strap $straps {
@@ -314,8 +338,9 @@ proc leyden::draw_rows {rows origin nets {always {}}} {
                 }
             }
         }
-        set right [expr {max($end, $ox + $width + $k * $spine_pitch - [rule_grid m3.2])}]
+        set right [expr {max($end, $first - $space + $k * $spine_pitch - $space)}]
     }
+    snap $saved_snap
     popbox
 
     # Pins on the first strap of each net, from the top row down

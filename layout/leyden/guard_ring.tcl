@@ -40,6 +40,7 @@ proc leyden::guard_ring {args} {
         set contact nsc
     }
     pushbox
+    set saved_snap [snap]
     snap internal
 
     # Draw the four sides
@@ -73,6 +74,7 @@ proc leyden::guard_ring {args} {
         set bbox [grow $outer $r(difftap.10)]
         paint_rect nwell {*}$bbox
     }
+    snap $saved_snap
     popbox
 
     return [dict create kind $kind bbox [box_um $bbox] inner [box_um $inner] \

@@ -102,6 +102,7 @@ proc leyden::mim_array {args} {
     }
 
     pushbox
+    set saved_snap [snap]
     snap internal
 
     # Draw every unit: plate, capm, top contact and its met4
@@ -226,6 +227,7 @@ proc leyden::mim_array {args} {
         paint_rect m2 $bus_left $by $right [expr {$by + $v1}]
         dict set pins $name,bottom [box_um [list [expr {$right - $v1}] $by $right [expr {$by + $v1}]]]
     }
+    snap $saved_snap
     popbox
 
     # Dummy pin on the ring's lower left plate, and a place in the ring, in

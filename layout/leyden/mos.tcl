@@ -72,6 +72,7 @@ proc leyden::mos {args} {
     set diff [device $type diff]
     set contact [device $type contact]
     pushbox
+    set saved_snap [snap]
     snap internal
 
     # Draw the diffusion and the gate fingers
@@ -138,6 +139,7 @@ proc leyden::mos {args} {
         paint_rect nwell {*}$well
         dict set result well [box_um $well]
     }
+    snap $saved_snap
     popbox
 
     lassign $bbox x0 y0 x1 y1

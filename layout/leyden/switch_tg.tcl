@@ -109,9 +109,11 @@ proc leyden::tie_ring {ring rows supply} {
         lassign [lmap v [dict get $ring inner] {steps $v}] ix0
         set vx [expr {($rx0 + $ix0 - $v1) / 2}]
         pushbox
+        set saved_snap [snap]
         snap internal
         paint_rect m2 [expr {$vx - $m2_over_v1}] $y0 $x0 $y1
         paint_rect via1 $vx [expr {($y0 + $y1 - $v1) / 2}] [expr {$vx + $v1}] [expr {($y0 + $y1 - $v1) / 2 + $v1}]
+        snap $saved_snap
         popbox
         return
     }

@@ -38,7 +38,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make netlists` | `build/netlist/CELL.spice` for every cell, in the form LVS wants |
 | `make unit` | the generator tests (tcltest inside Magic) and the Python tests |
 | `make check-rings` | the ring-closure check on every library cell |
-| `make check-stress` | the voltage across every device of the extracted `boot_1x` at ff, against 1.98 V |
+| `make check-stress` | the voltage across every device of the extracted `boot_1x` against 1.98 V and against the switch's own inverter, in three cases (see Own checks) |
 | `make hand-switch` | the operating point of `tg_1x` from its schematic netlist, for the hand comparison of its on-resistance |
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
@@ -64,7 +64,7 @@ The generators form the Tcl package `leyden` in `layout/leyden/`. Load it in a M
     set ring [leyden::guard_ring -kind p -box [dict get $device bbox]]
     leyden::cell_end my_cell
 
-Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a met1 box for each pin). An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
+Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a box for each pin). The pins of `mos` and `guard_ring` are on met1, those of the other generators on met2, and the dummy pin of `mim_array` on met3. An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
 
 | Generator | Options | Draws |
 |---|---|---|
@@ -73,7 +73,7 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 | `nmos_pair` | `-w` (per finger), `-l`, `-nf` (fingers of each device), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
 | `pmos_mirror` | `-w` (per finger), `-l` (source devices), `-lc` (cascodes), `-branches {name units ...}`, `-pattern {row ...}`, `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
 | `switch_tg` | `-wn`, `-wp` (per finger), `-l`, `-nf`, `-wni`, `-wpi` (the inverter), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
-| `switch_boot` | `-w` (per finger), `-l`, `-nf` (the switch), `-cunits` (C3 units, a multiple of 4), `-cunit` (their side), `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT in the topology of Abo and Gray, driven by CK alone, with C1, C2 and C3 as MIM arrays |
+| `switch_boot` | `-w` (per finger), `-l`, `-nf` (the switch, 1 to 50), `-cunits` (C3 units, 1 to 64), `-cunit` (their side, 2 to 30), `-cplace over\|beside`, `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT after Abo and Gray, driven by CK alone, with the bootstrap capacitor C3 as one block of MIM units over the devices (`over`, the default) or right of them (`beside`) |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
@@ -82,9 +82,11 @@ In `nmos_pair` a unit is an even number of fingers around its drains, so A and B
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
+In `switch_boot`, C3 needs no matching, so its units sit at the least capm spacing on one met3 bottom plate under one met4 sheet, with no dummies. The rows are joined by met1 spines right of their rings, which leaves met3 free over the devices for C3. The generator takes the column count of the block that gives the least bounding box, and returns the device area (`devices`, rows, rings and spines), the units' box (`cap`) and the area of C3 over the devices in um2 (`overlap`). The charging device M3 is a pfet gated by the switch's gate, so the switch needs no clock doubler. The helper devices' sizes are in `layout/leyden/switch_boot_sizes.tcl`, which the generator and the schematic both read.
+
 ## Adding a cell
 
-A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic in `schematic/CELL.sch` and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it.
+A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic in `schematic/CELL.sch` and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it. The bootstrapped samples share one schematic, `schematic/switch_boot.sch`, which takes M11 and C3 from `boot(KEY,...)` in `sizing/library.tcl`, so a new size `boot_KEY` needs only a sizing entry and a layout script.
 
 ## Own checks
 
@@ -92,7 +94,17 @@ The ring-closure check (`checks/ring_closure.py`) reads a GDS with KLayout and f
 
     python3 checks/ring_closure.py build/gds/mos_n1.gds
 
-The device-stress check (`checks/device_stress.py`) reads an ngspice raw file, ASCII or binary, with the netlist and the deck of a transient, and reports the largest gate-source, gate-drain or drain-source voltage of any MOSFET of an instance. With `--limit` it fails above that voltage. `make check-stress` runs it on the bootstrapped switch at ff, because `signoff` does not judge voltages across devices.
+The device-stress check (`checks/device_stress.py`) reads an ngspice raw file, ASCII or binary, with the netlists and the deck of a transient, and reports the largest gate-source, gate-drain or drain-source voltage of each MOSFET of an instance. With `--reference` it also reports each device's excess over the largest voltage of a reference instance. With `--limit` it fails above a voltage, and with `--excess-limit` above an excess. It exits with 1 when a figure misses its limit and with 2 when it cannot run.
+
+`make check-stress` runs it on the extracted `boot_1x`, because `signoff` does not judge voltages across devices. Each case runs in its own folder under `build/stress/`:
+
+| Case | Process | Temperature | Supply |
+|---|---|---|---|
+| `cold` | ff | -40 C | 1.98 V from the start (a hard start) |
+| `hot` | ff | 125 C | 1.62 V from the start |
+| `ramp` | ff | -40 C | rising from 0 V to 1.98 V over 10 us, with the clock and input following it |
+
+Even a plain inverter overshoots 1.98 V slightly on its own 0.5 ns edge at ff (design review N5). So each deck also carries a reference, which `checks/reference_inverter.py` copies from the extracted cell: the switch's own inverter, with every device and wiring capacitance on its output CKB, driven by the same CK. The peak and the excess are separate rows, `part:switch_boot:stress` and `part:switch_boot:stress_excess` in `signoff/pending`.
 
 The faults in `tests/faults/` are deliberate test bugs. `signoff run` plants each in a copy of the project and checks that a check or test that passes without it fails with it.
 
