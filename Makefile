@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mim_csf mim_ab pair_1row pair_2row mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x
 GATELESS_CELLS := mim_csf mim_ab
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
@@ -50,18 +50,25 @@ build/netlist/%.spice: schematic/%.sch $(wildcard sizing/*.tcl)
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 	@! grep -n -E 'tcleval|\$$' $@
 
-# The bootstrapped samples share one schematic: boot_KEY takes M11 and C3
-# from boot(KEY,...) in sizing/library.tcl and its helpers from the
-# generator's own sizes
-build/netlist/boot_%.spice: schematic/switch_boot.sch layout/leyden/switch_boot_sizes.tcl sizing/library.tcl
-	@mkdir -p build/netlist build/log $(HOME)/.xschem
-	@echo "netlist boot_$*"
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl "set undo_type memory; source layout/leyden/switch_boot_sizes.tcl; source sizing/library.tcl; set key $*; set top_subckt 1; set lvs_netlist 1" \
-		-o build/netlist -N boot_$*.spice $< > build/log/boot_$*.xschem.log 2>&1 || { cat build/log/boot_$*.xschem.log; exit 1; }
-	@sed -i 's/^\.subckt switch_boot /.subckt boot_$* /' $@
-	@test -s $@ && grep -q '^\.subckt boot_$* ' $@
-	@! grep -n -E 'tcleval|\$$' $@
+# Families of samples that share one schematic: cell PREFIXKEY takes its
+# sizes from the sizing file's entries for KEY (mos_p1 from lib(p1,...),
+# pair_1row from pair(1row,...), boot_1x from boot(1x,...)), and the
+# bootstrapped switch its helpers from the generator's own sizes
+define shared_netlist
+build/netlist/$(1)%.spice: schematic/$(2).sch sizing/library.tcl layout/leyden/switch_boot_sizes.tcl
+	@mkdir -p build/netlist build/log $$(HOME)/.xschem
+	@echo "netlist $(1)$$*"
+	@xschem -n -s -q -x --rcfile $$(XSCHEMRC) \
+		--tcl "set undo_type memory; source layout/leyden/switch_boot_sizes.tcl; source sizing/library.tcl; set key $$*; set top_subckt 1; set lvs_netlist 1" \
+		-o build/netlist -N $(1)$$*.spice $$< > build/log/$(1)$$*.xschem.log 2>&1 || { cat build/log/$(1)$$*.xschem.log; exit 1; }
+	@sed -i 's/^\.subckt $(2) /.subckt $(1)$$* /' $$@
+	@test -s $$@ && grep -q '^\.subckt $(1)$$* ' $$@
+	@! grep -n -E 'tcleval|\$$$$' $$@
+endef
+$(eval $(call shared_netlist,mos_n,mos_nfet))
+$(eval $(call shared_netlist,mos_p,mos_pfet))
+$(eval $(call shared_netlist,pair_,nmos_pair))
+$(eval $(call shared_netlist,boot_,switch_boot))
 
 # Unit tests
 unit: layouts

@@ -1,11 +1,13 @@
 # Library sample sizes
 
-# Per-finger width w and length l in um, and finger count nf
+# Per-finger width w and length l in um, and finger count nf. p58 is tall
+# enough to need tap strips inside it.
 array set lib {
     n1,w  1.0   n1,l  0.15  n1,nf 1
     p1,w  2.0   p1,l  0.15  p1,nf 1
     n4,w  1.0   n4,l  0.5   n4,nf 4
     p4,w  1.0   p4,l  0.35  p4,nf 4
+    p58,w 58.095 p58,l 5.915 p58,nf 6
 }
 
 # MIM array samples: unit side in um, capacitors with their unit counts, and
@@ -27,11 +29,13 @@ foreach key {csf ab} {
 }
 unset key rows columns
 
-# Input-pair samples: per-finger width, length, fingers of each device and
-# pattern rows from the top
+# Input-pair samples: per-finger width, length, fingers of each device,
+# pattern rows from the top, and where a sample is drawn off the origin
 array set pair {
     1row,w  1.0  1row,l  0.5  1row,nf  4  1row,pattern ABBA
     2row,w  2.0  2row,l  1.0  2row,nf  8  2row,pattern {ABBA BAAB}
+    long,w  39.47  long,l  0.15  long,nf  88  long,pattern {ABBA BAAB}
+    npc,w   2.275  npc,l   0.15  npc,nf   64  npc,pattern {BBAAABAB BABAAABB}  npc,origin {22.505 -66.255}
 }
 
 # Cascode-mirror samples: per-finger width, source and cascode lengths,

@@ -13,34 +13,60 @@
 #   bottom    nets of the straps below the row, nearest first
 #   gates     {top NET bottom NET}, the nets of the two gate bars
 #   x, y      lower left corner of the diffusion in grid steps
+#   taps      optional: indices of inner columns where the diffusion breaks
+#             for a contacted tap strip of the body's kind; the column is
+#             drawn on both sides of the strip
 # Every column runs on met1 to the straps of its net, above, below or both.
 # The top gate bar leaves through a met1 riser left of the row, the bottom
 # bar through one right of it, so the row looks the same turned by 180
 # degrees. Returns a dict in grid steps: bbox, diff, well (pfet),
-# straps (net -> list of boxes) and centres (x centre of each finger).
+# straps (net -> list of boxes), centres (x centre of each finger),
+# columns (x of each drawn contact column) and strips (tap strip boxes).
 proc leyden::finger_row {row} {
     dict with row {}
 
-    foreach name {licon.1 licon.11 licon.5c licon.8 licon.8a li.3 li.5 m1.2 m1.4 m1.5 m2.2 poly.2 poly.8 difftap.8 nwell.1} {
+    foreach name {licon.1 licon.7 licon.11 licon.5c licon.8 licon.8a li.3 li.5 m1.2 m1.4 m1.5 m2.2 poly.2 poly.8 difftap.3 difftap.8 nwell.1} {
         set r($name) [rule_grid $name]
     }
     set cut $r(licon.1)
     set v1 [contact_size via1]
     set m1_over_v1 [expr {[rule_grid via.5a] - [rule_grid via.4a]}]
     set n [llength $fingers]
+    if {![info exists taps]} {
+        set taps {}
+    }
 
-    # Columns and fingers along x
+    # Columns and fingers along x; a tap strip splits the diffusion at its
+    # column, which is drawn on each side of it
+    set tap_width [expr {$cut + 2 * $r(licon.7)}]
     set column_x {}
+    set column_net {}
     set finger_x {}
+    set groups {}
+    set strips {}
+    set start 0
     set x0 $r(licon.5c)
-    foreach finger $fingers {
+    foreach finger $fingers net [lrange $columns 0 end-1] index [range $n] {
         lappend column_x $x0
-        set start [expr {$x0 + $cut + $r(licon.11)}]
-        lappend finger_x $start
-        set x0 [expr {$start + [lindex $finger 1] + $r(licon.11)}]
+        lappend column_net $net
+        if {$index in $taps} {
+            set end [expr {$x0 + $cut + $r(licon.5c)}]
+            lappend groups [list $start $end]
+            set sx [expr {$end + $r(difftap.3)}]
+            lappend strips [list $sx [expr {$sx + $tap_width}]]
+            set start [expr {$sx + $tap_width + $r(difftap.3)}]
+            set x0 [expr {$start + $r(licon.5c)}]
+            lappend column_x $x0
+            lappend column_net $net
+        }
+        set begin [expr {$x0 + $cut + $r(licon.11)}]
+        lappend finger_x $begin
+        set x0 [expr {$begin + [lindex $finger 1] + $r(licon.11)}]
     }
     lappend column_x $x0
+    lappend column_net [lindex $columns end]
     set xd [expr {$x0 + $cut + $r(licon.5c)}]
+    lappend groups [list $start $xd]
 
     # Levels: contacts, bars and the first straps
     set cy0 $r(licon.5c)
@@ -90,8 +116,24 @@ proc leyden::finger_row {row} {
     set diff [device $type diff]
     set contact [device $type contact]
 
-    # Diffusion and fingers
-    paint_rect $diff $x $y [expr {$x + $xd}] [expr {$y + $w}]
+    # Diffusion, tap strips and fingers
+    foreach group $groups {
+        lassign $group g0 g1
+        paint_rect $diff [expr {$x + $g0}] $y [expr {$x + $g1}] [expr {$y + $w}]
+    }
+    set tap [expr {$type eq "nfet" ? "psd" : "nsd"}]
+    set tap_contact [expr {$type eq "nfet" ? "psc" : "nsc"}]
+    set strip_boxes {}
+    foreach strip $strips {
+        lassign $strip s0 s1
+        set s0 [expr {$x + $s0}]
+        set s1 [expr {$x + $s1}]
+        paint_rect $tap $s0 $y $s1 [expr {$y + $w}]
+        set cx [expr {$s0 + $r(licon.7)}]
+        paint_rect $tap_contact $cx [expr {$y + $cy0}] [expr {$cx + $cut}] [expr {$y + $cy1}]
+        paint_rect li $cx [expr {$y + $li_bottom}] [expr {$cx + $cut}] [expr {$y + $li_top}]
+        lappend strip_boxes [list $s0 $y $s1 [expr {$y + $w}]]
+    }
     set centres {}
     foreach finger $fingers fx $finger_x {
         lassign $finger side length
@@ -105,7 +147,7 @@ proc leyden::finger_row {row} {
 
     # Tie the dummies: the left one below to column 0, the right one above to the last column
     set pad [expr {$cut + 2 * $r(licon.8a)}]
-    foreach index [list 0 [expr {$n - 1}]] column [list 0 $n] below {1 0} {
+    foreach index [list 0 [expr {$n - 1}]] column [list 0 end] below {1 0} {
         set fx [expr {$x + [lindex $finger_x $index]}]
         set length [lindex $fingers $index 1]
         set cx [expr {$x + [lindex $column_x $column]}]
@@ -137,18 +179,29 @@ proc leyden::finger_row {row} {
     set first [expr {$x + [lindex $active 0]}]
     set last [expr {$x + [lindex $active end] + [lindex $fingers end-1 1]}]
     set sides [lsort -unique [lmap finger [lrange $fingers 1 end-1] {lindex $finger 0}]]
+
+    # Each bar's contact stops short of the dummy pad at its end by as much
+    # as keeps their nitride cuts npc.2 apart wherever Magic puts the cuts
+    # in the bar: the pad holds exactly one cut, and a cut in the bar may
+    # sit at the contact's edge
+    set npc_gap [expr {$first - ($x + [lindex $finger_x 0] + [lindex $fingers 0 1]) + 2 * $r(licon.8a)}]
+    set trim [expr {max(0, [rule_grid npc.2] + 2 * [rule_grid licon.15] - $npc_gap)}]
     foreach side $sides {
         # A bar shorter than its contact grows away from the other side's dummy pad
         if {$side eq "top"} {
-            set px0 [expr {min($first, $last - $pad)}]
+            set px0 [expr {min($first, $last - $pad - $trim)}]
             set px1 $last
+            set pc0 [expr {$px0 + $r(licon.8a)}]
+            set pc1 [expr {$px1 - $r(licon.8a) - $trim}]
             set py0 [expr {$y + $w + $bar_in}]
             set rx [expr {$x + $left_riser}]
             set lx0 $rx
             set lx1 [expr {$px1 - $r(licon.8a) + $r(li.5)}]
         } else {
             set px0 $first
-            set px1 [expr {max($last, $first + $pad)}]
+            set px1 [expr {max($last, $first + $pad + $trim)}]
+            set pc0 [expr {$px0 + $r(licon.8a) + $trim}]
+            set pc1 [expr {$px1 - $r(licon.8a)}]
             set py0 [expr {$y - $bar_out}]
             set rx [expr {$x + $right_riser}]
             set lx0 [expr {$px0 + $r(licon.8a) - $r(li.5)}]
@@ -158,7 +211,7 @@ proc leyden::finger_row {row} {
         set ly0 [expr {$py0 + $r(licon.8)}]
         set ly1 [expr {$ly0 + $cut}]
         paint_rect poly $px0 $py0 $px1 $py1
-        paint_rect pc [expr {$px0 + $r(licon.8a)}] $ly0 [expr {$px1 - $r(licon.8a)}] $ly1
+        paint_rect pc $pc0 $ly0 $pc1 $ly1
         paint_rect li $lx0 $ly0 $lx1 $ly1
 
         # Riser from the bar's li to the gate's strap
@@ -169,7 +222,7 @@ proc leyden::finger_row {row} {
     }
 
     # Contact columns and their met1 to the straps
-    foreach net $columns cx $column_x {
+    foreach net $column_net cx $column_x {
         set cx [expr {$x + $cx}]
         paint_rect $contact $cx [expr {$y + $cy0}] [expr {$cx + $cut}] [expr {$y + $cy1}]
         paint_rect mcon $cx [expr {$y + $cy0}] [expr {$cx + $cut}] [expr {$y + $cy1}]
@@ -196,6 +249,8 @@ proc leyden::finger_row {row} {
     dict set result diff [list $x $y [expr {$x + $xd}] [expr {$y + $w}]]
     dict set result straps $straps
     dict set result centres $centres
+    dict set result columns [lmap cx $column_x {expr {$x + $cx}}]
+    dict set result strips $strip_boxes
     return $result
 }
 
@@ -222,13 +277,133 @@ proc leyden::unit_centres {drawn pattern per} {
     return $centres
 }
 
+# Probe rows (bottom row first) with every layer locked. Returns each
+# row's shift to its place and height, the widest row's width, each row's
+# placed diffusion band, contact columns and strip contacts (grid steps),
+# and the top of the stack.
+proc leyden::probe_rows {rows ox oy gap} {
+    set sizes {}
+    set width 0
+    set probes {}
+    foreach row $rows {
+        tech lock *
+        set probe [finger_row [dict merge $row {x 0 y 0}]]
+        tech revert
+        lassign [dict get $probe bbox] x0 y0 x1 y1
+        lappend sizes [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}]]
+        set width [expr {max($width, $x1 - $x0)}]
+        lappend probes $probe
+    }
+    set bands {}
+    set y $oy
+    foreach row $rows size $sizes probe $probes {
+        lassign $size dx dy height
+        if {[dict exists $row space] && $y > $oy} {
+            set y [expr {$y + [dict get $row space]}]
+        }
+        set columns [lmap c [dict get $probe columns] {expr {$ox + $c + $dx}}]
+        set strips [lmap b [dict get $probe strips] {expr {$ox + [lindex $b 0] + $dx + [rule_grid licon.7]}}]
+        lappend bands [list [expr {$y + $dy}] [dict get $row w] $columns $strips]
+        set y [expr {$y + $height + $gap}]
+    }
+    return [list $sizes $width $bands [expr {$y - $gap}]]
+}
+
+# Latch-up: every diffusion column must lie within tap_reach of a tap
+# contact. The caller's ring is taken round the whole stack and width (the
+# widest row and its spines), so the real ring of a group of rows is as
+# close or closer. A row
+# whose band the ring's top and bottom do not reach gets a tap strip
+# wherever its columns are out of reach of the ring's sides and of earlier
+# strips, each at the farthest column that still reaches the first column
+# it must cover; a row with key symmetric gets the mirrored strips too.
+# Returns the rows with their taps.
+proc leyden::plan_taps {rows bands ox oy width top} {
+    set reach [tap_reach]
+    set edge [expr {[rule_grid difftap.3] + [rule_grid licon.7]}]
+    set margin [rule_grid licon.11]
+    set cut [rule_grid licon.1]
+    set to_contact [expr {$cut + [rule_grid licon.5c] + [rule_grid difftap.3] + [rule_grid licon.7]}]
+    set extra [expr {2 * ($cut + [rule_grid licon.5c] + [rule_grid difftap.3] + [rule_grid licon.7])}]
+    set low [expr {$oy - $edge + $reach}]
+    set high [expr {$top + $edge - $reach}]
+    set left [expr {$ox - $edge}]
+    set right [expr {$ox + $width + $edge}]
+    set result {}
+    foreach row $rows band $bands {
+        lassign $band y w drawn strips
+        set taps [expr {[dict exists $row taps] ? [dict get $row taps] : {}}]
+        set last [expr {[llength [dict get $row columns]] - 1}]
+        if {$high <= $low || $y + $w <= $low || $y >= $high} {
+            lappend result $row
+            continue
+        }
+
+        # Original index of each drawn column; a tap's column appears twice
+        set index {}
+        for {set k 0} {$k <= $last} {incr k} {
+            lappend index $k
+            if {$k in $taps} {
+                lappend index $k
+            }
+        }
+        set xs $drawn
+
+        # Walk the columns; each new strip moves the columns after it, and
+        # may move the ring's right side as far
+        set added {}
+        set grow 0
+        for {set i 0} {$i < [llength $xs]} {incr i} {
+            set x [lindex $xs $i]
+            set covered [expr {$x + $cut + $margin - $left <= $reach || $right + $grow - ($x - $margin) <= $reach}]
+            foreach sx $strips {
+                if {($sx <= $x && $x + $margin - $sx <= $reach) || ($sx > $x && $sx - ($x - $margin) <= $reach)} {
+                    set covered 1
+                }
+            }
+            if {$covered} {
+                continue
+            }
+
+            # The farthest inner column whose strip still reaches this one
+            set best -1
+            for {set j $i} {$j < [llength $xs]} {incr j} {
+                set k [lindex $index $j]
+                if {$k < 1 || $k >= $last || $k in $taps || $k in $added} {
+                    continue
+                }
+                if {[lindex $xs $j] + $to_contact - ($x - $margin) <= $reach} {
+                    set best $j
+                }
+            }
+            if {$best < 0} {
+                error "leyden: no column of a row lets a tap strip reach its column [lindex $index $i]"
+            }
+            lappend added [lindex $index $best]
+            lappend strips [expr {[lindex $xs $best] + $to_contact}]
+            set xs [concat [lrange $xs 0 $best] [lmap v [lrange $xs [expr {$best + 1}] end] {expr {$v + $extra}}]]
+            incr grow $extra
+        }
+        if {$added eq ""} {
+            lappend result $row
+            continue
+        }
+        set taps [lsort -integer -unique [concat $taps $added]]
+        if {[dict exists $row symmetric] && [dict get $row symmetric]} {
+            set taps [lsort -integer -unique [concat $taps [lmap k $taps {expr {$last - $k}}]]]
+        }
+        lappend result [dict replace $row taps $taps]
+    }
+    return $result
+}
+
 # Draw finger rows one above another, join each net's straps with a
 # spine right of the rows when there is more than one row (a net with a
 # single strap gets one only if it is in always, for the caller to extend
 # and reach from elsewhere), and return the rows (each with its bbox in grid
 # steps), the spines (net -> box in grid steps), the bbox, a met2 pin on
-# the first strap of each net from the top row down, and each row's
-# diffusion and dummy finger centres in um. Spines are on met3, or on met1
+# the first strap of each net from the top row down, each row's diffusion
+# and dummy finger centres, and the tap strips (boxes), all in um. Spines are on met3, or on met1
 # to leave met3 free over the rows; clear is extra room in grid steps
 # between the rows and the first spine, such as for a guard ring.
 proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
@@ -262,23 +437,31 @@ proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
 
     # Lay out the rows bottom up with the top row first in the list: draw
     # each once with every layer locked to learn its size. A row's key
-    # space adds room below it, for a ring between groups of rows.
+    # space adds room below it, for a ring between groups of rows. Then
+    # give rows the tap strips that latch-up needs, and measure again.
     pushbox
     set saved_snap [snap]
     snap internal
-    set sizes {}
-    set width 0
-    foreach row [lreverse $rows] {
-        tech lock *
-        set probe [finger_row [dict merge $row {x 0 y 0}]]
-        tech revert
-        lassign [dict get $probe bbox] x0 y0 x1 y1
-        lappend sizes [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}]]
-        set width [expr {max($width, $x1 - $x0)}]
+    set rows [lreverse $rows]
+    set count 0
+    if {[llength $rows] > 1} {
+        foreach net $nets {
+            set straps [llength [lsearch -all -exact [concat {*}[lmap row $rows {concat [dict get $row top] [dict get $row bottom]}]] $net]]
+            if {$straps > 1 || $net in $always} {
+                incr count
+            }
+        }
+    }
+    set beyond [expr {$clear + $count * $spine_pitch}]
+    set planned {}
+    while {$planned ne $rows} {
+        set planned $rows
+        lassign [probe_rows $rows $ox $oy $gap] sizes width bands top
+        set rows [plan_taps $rows $bands $ox $oy [expr {$width + $beyond}] $top]
     }
     set drawn {}
     set y $oy
-    foreach row [lreverse $rows] size $sizes {
+    foreach row $rows size $sizes {
         lassign $size dx dy height
         if {[dict exists $row space] && $y > $oy} {
             set y [expr {$y + [dict get $row space]}]
@@ -366,8 +549,12 @@ proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
             lappend dummies [list [um $x] [um [expr {($y0 + $y1) / 2}]]]
         }
     }
+    set strips {}
+    foreach row $drawn {
+        lappend strips {*}[lmap box [dict get $row strips] {box_um $box}]
+    }
     return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies spines $spines \
-        bbox [list [um $ox] [um $oy] [um $right] [um $top]]]
+        strips $strips bbox [list [um $ox] [um $oy] [um $right] [um $top]]]
 }
 
 # Run met1 from a span at x (width wide, the via1's width) to a strap, with

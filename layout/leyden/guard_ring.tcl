@@ -2,14 +2,17 @@
 
 # A closed tap ring around a box: p-tap in the substrate (kind p) or
 # n-tap in an nwell (kind n), contacted on all four sides and strapped on
-# li1 and met1. The tap's inner edge lies -space from the box. Returns a
-# dict with bbox (tap, or nwell for kind n), inner (the tap's inner edge)
-# and pins B, the bottom side's met1 in um.
+# li1 and met1. The tap's inner edge lies -space from the box, and the
+# contacts lie in the middle of a narrow ring and near the inner edge of a
+# wide one, so that they stay within ring_reach of the box. Returns a dict
+# with bbox (tap, or nwell for kind n), inner (the tap's inner edge) and
+# pins B, the bottom side's met1 in um.
 proc leyden::guard_ring {args} {
+    variable grid_um
     set spec [dict create \
         kind  {enum p {p n}} \
         box   {box {} {}} \
-        space [list um [rule difftap.3] {0.27 100}] \
+        space [list um [rule difftap.3] [list 0.27 [format %g [expr {[ring_reach] * $grid_um - [rule licon.7]}]]]] \
         width {um 0.23 {0.23 10}} \
     ]
     set options [parse_options guard_ring $spec $args]
@@ -22,7 +25,7 @@ proc leyden::guard_ring {args} {
     }
     set cut $r(licon.1)
     set gap [expr {max($r(licon.2), $r(ct.2))}]
-    set side [expr {($tw - $cut) / 2}]
+    set side [expr {$tw - $cut - min(($tw - $cut) / 2, $r(licon.7))}]
     set end [expr {max($side, $r(licon.7), $r(m1.5))}]
 
     # Side strips; the least space and width leave room for contacts on every side

@@ -2,9 +2,11 @@
 
 # One nfet_01v8 or pfet_01v8 of nf fingers with shared diffusion. Gates
 # run vertically; the source strap lies below the diffusion, the drain
-# strap above it, and the gate contact row above the drain strap. Returns
-# a dict with bbox (diffusion, poly and metal), well (pfet only), diff and
-# pins D, G and S, each a met1 box in um.
+# strap above it, and the gate contact row above the drain strap. A device
+# too tall for the ring round its box to reach its middle gets tap strips
+# between finger groups. Returns a dict with bbox (diffusion, poly and
+# metal), well (pfet only), diff, strips (tap strip boxes) and pins D, G
+# and S, each a met1 box in um.
 proc leyden::mos {args} {
     set spec [dict create \
         type   {enum nfet {nfet pfet}} \
@@ -19,23 +21,12 @@ proc leyden::mos {args} {
     set L [steps $l]
 
     # Rules in grid steps
-    foreach name {licon.1 licon.11 licon.5c licon.8 licon.8a li.3 li.5 m1.2 m1.4 m1.5 poly.7 poly.8 difftap.8 nwell.1} {
+    foreach name {licon.1 licon.11 licon.5c licon.7 licon.8 licon.8a li.3 li.5 m1.2 m1.4 m1.5 poly.7 poly.8 difftap.3 difftap.8 nwell.1} {
         set r($name) [rule_grid $name]
     }
     set cut $r(licon.1)
     set bar [expr {$cut + 2 * $r(m1.4)}]
 
-    # Diffusion and gates
-    set ext [expr {max($r(licon.11) + $cut + $r(licon.5c), $r(poly.7))}]
-    set pitch [expr {$L + 2 * $r(licon.11) + $cut}]
-    set xd [expr {2 * $ext + $nf * $L + ($nf - 1) * (2 * $r(licon.11) + $cut)}]
-
-    # Contact columns; even columns are sources
-    set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x0 [expr {$ext - $r(licon.11) - $cut + $k * $pitch}]
-        lappend columns [list $x0 [expr {$x0 + $cut}]]
-    }
     set cy0 $r(licon.5c)
     set cy1 [expr {$W - $r(licon.5c)}]
     set li_bottom [expr {$cy0 - $r(li.5)}]
@@ -52,6 +43,40 @@ proc leyden::mos {args} {
     # Gate row; the bar is wide enough for the li and met1 minimum areas
     set row0 [expr {max($drain1 + $r(li.3), $drain1 + $r(m1.2) + $r(m1.4))}]
     set row1 [expr {$row0 + $cut}]
+    set poly1 [expr {$row1 + $r(licon.8)}]
+
+    # Diffusion and gates
+    set ext [expr {max($r(licon.11) + $cut + $r(licon.5c), $r(poly.7))}]
+    set pitch [expr {$L + 2 * $r(licon.11) + $cut}]
+    set breaks [mos_breaks $W $nf $ext $pitch [expr {-$source0}] [expr {$poly1 - $W}]]
+
+    # Contact columns, even ones sources; a tap strip splits the diffusion
+    # at its column, which is drawn on each side of it
+    set tap_width [expr {$cut + 2 * $r(licon.7)}]
+    set columns {}
+    set fingers {}
+    set groups {}
+    set strips {}
+    set start 0
+    set x0 [expr {$ext - $r(licon.11) - $cut}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [list $x0 [expr {$x0 + $cut}] [expr {$k % 2 ? "D" : "S"}]]
+        if {$k in $breaks} {
+            set end [expr {$x0 + $cut + $r(licon.5c)}]
+            lappend groups [list $start $end]
+            set sx [expr {$end + $r(difftap.3)}]
+            lappend strips $sx
+            set start [expr {$sx + $tap_width + $r(difftap.3)}]
+            set x0 [expr {$start + $r(licon.5c)}]
+            lappend columns [list $x0 [expr {$x0 + $cut}] [expr {$k % 2 ? "D" : "S"}]]
+        }
+        lappend fingers [expr {$x0 + $cut + $r(licon.11)}]
+        set x0 [expr {$x0 + $pitch}]
+    }
+    set fingers [lrange $fingers 0 end-1]
+    set xd [expr {[lindex $columns end 0] + $ext - $r(licon.11)}]
+    lappend groups [list $start $xd]
+    # Gate row; the bar is wide enough for the li and met1 minimum areas
     set span0 $ext
     set span1 [expr {$xd - $ext}]
     set metal_width [area_width m1.6 $bar]
@@ -75,37 +100,47 @@ proc leyden::mos {args} {
     set saved_snap [snap]
     snap internal
 
-    # Draw the diffusion and the gate fingers
-    paint_rect $diff [expr {$dx}] [expr {$dy}] [expr {$dx + $xd}] [expr {$dy + $W}]
-    for {set k 0} {$k < $nf} {incr k} {
-        set x0 [expr {$dx + $ext + $k * $pitch}]
+    # Draw the diffusion, the tap strips and the gate fingers
+    foreach group $groups {
+        lassign $group g0 g1
+        paint_rect $diff [expr {$dx + $g0}] $dy [expr {$dx + $g1}] [expr {$dy + $W}]
+    }
+    set strip_boxes {}
+    foreach sx $strips {
+        set sx [expr {$dx + $sx}]
+        set cx [expr {$sx + $r(licon.7)}]
+        paint_rect [expr {$type eq "nfet" ? "psd" : "nsd"}] $sx $dy [expr {$sx + $tap_width}] [expr {$dy + $W}]
+        paint_rect [expr {$type eq "nfet" ? "psc" : "nsc"}] $cx [expr {$dy + $cy0}] [expr {$cx + $cut}] [expr {$dy + $cy1}]
+        paint_rect li $cx [expr {$dy + $li_bottom}] [expr {$cx + $cut}] [expr {$dy + $li_top}]
+        lappend strip_boxes [box_um [list $sx $dy [expr {$sx + $tap_width}] [expr {$dy + $W}]]]
+    }
+    foreach fx $fingers {
+        set x0 [expr {$dx + $fx}]
         paint_rect poly $x0 [expr {$dy - $r(poly.8)}] [expr {$x0 + $L}] [expr {$dy + $poly0}]
     }
 
     # Source and drain columns
-    set index 0
     foreach column $columns {
-        lassign $column x0 x1
+        lassign $column x0 x1 net
         set x0 [expr {$x0 + $dx}]
         set x1 [expr {$x1 + $dx}]
         paint_rect $contact $x0 [expr {$dy + $cy0}] $x1 [expr {$dy + $cy1}]
         paint_rect mcon $x0 [expr {$dy + $cy0}] $x1 [expr {$dy + $cy1}]
-        if {$index % 2 == 0} {
+        if {$net eq "S"} {
             paint_rect li $x0 [expr {$dy + $source0}] $x1 [expr {$dy + $li_top}]
             paint_rect m1 [expr {$x0 - $r(m1.4)}] [expr {$dy + $source0}] [expr {$x1 + $r(m1.4)}] [expr {$dy + $m1_top}]
         } else {
             paint_rect li $x0 [expr {$dy + $li_bottom}] $x1 [expr {$dy + $drain1}]
             paint_rect m1 [expr {$x0 - $r(m1.4)}] [expr {$dy + $m1_bottom}] [expr {$x1 + $r(m1.4)}] [expr {$dy + $drain1}]
         }
-        incr index
     }
 
     # Strap bars on li and met1
     set pins [dict create]
-    foreach {name first y0} [list S 0 $source0 D 1 $drain0] {
-        set x0 [expr {$dx + [lindex $columns $first 0]}]
-        set last [expr {$first + 2 * (($nf - $first) / 2)}]
-        set x1 [expr {$dx + [lindex $columns $last 1]}]
+    foreach {name y0} [list S $source0 D $drain0] {
+        set ends [lmap column $columns {expr {[lindex $column 2] eq $name ? [lindex $column 0] : [continue]}}]
+        set x0 [expr {$dx + [lindex $ends 0]}]
+        set x1 [expr {$dx + [lindex $ends end] + $cut}]
         set y0 [expr {$dy + $y0}]
         set y1 [expr {$y0 + $bar}]
         paint_rect li $x0 $y0 $x1 $y1
@@ -146,5 +181,57 @@ proc leyden::mos {args} {
     dict set result bbox [box_um [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]]
     dict set result diff [box_um [list $dx $dy [expr {$dx + $xd}] [expr {$dy + $W}]]]
     dict set result pins $pins
+    dict set result strips $strip_boxes
     return $result
+}
+
+# Columns of a mos where the diffusion breaks for a tap strip. The ring
+# round the device's box may have its contacts up to ring_reach from it;
+# the insets are the box's reach below and above the diffusion. Where the
+# ring's top and bottom cannot reach the middle of the diffusion, every
+# column must lie within tap_reach of the ring's sides or of a strip, and
+# each strip goes at the farthest column that still reaches the first
+# column out of reach.
+proc leyden::mos_breaks {W nf ext pitch below above} {
+    set reach [tap_reach]
+    set ring [ring_reach]
+    if {$W + $below + $above + 2 * $ring <= 2 * $reach} {
+        return {}
+    }
+    set cut [rule_grid licon.1]
+    set margin [rule_grid licon.11]
+    set to_contact [expr {$cut + [rule_grid licon.5c] + [rule_grid difftap.3] + [rule_grid licon.7]}]
+    set extra [expr {2 * $to_contact}]
+    set first [expr {$ext - $margin - $cut}]
+    set xs [lmap k [range [expr {$nf + 1}]] {expr {$first + $k * $pitch}}]
+    set right [expr {[lindex $xs end] + $ext - $margin + $ring}]
+    set left [expr {-$ring}]
+    set breaks {}
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [lindex $xs $i]
+        set covered [expr {$x + $cut + $margin - $left <= $reach || $right - ($x - $margin) <= $reach}]
+        foreach sx $strips {
+            if {($sx <= $x && $x + $margin - $sx <= $reach) || ($sx > $x && $sx - ($x - $margin) <= $reach)} {
+                set covered 1
+            }
+        }
+        if {$covered} {
+            continue
+        }
+        set best -1
+        for {set j [expr {max($i, 1)}]} {$j < $nf} {incr j} {
+            if {[lindex $xs $j] + $to_contact - ($x - $margin) <= $reach} {
+                set best $j
+            }
+        }
+        if {$best < 0} {
+            error "leyden: no column of the device lets a tap strip reach its column $i"
+        }
+        lappend breaks $best
+        lappend strips [expr {[lindex $xs $best] + $to_contact}]
+        set xs [concat [lrange $xs 0 $best] [lmap v [lrange $xs [expr {$best + 1}] end] {expr {$v + $extra}}]]
+        set right [expr {$right + $extra}]
+    }
+    return [lsort -integer -unique $breaks]
 }

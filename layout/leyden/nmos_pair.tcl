@@ -1,18 +1,11 @@
 # Generator nmos_pair
 
 # Two nfet_01v8 devices A and B with a shared source, interdigitated in
-# rows. -pattern lists the rows from the top, one letter a unit; a unit is
-# an even number of fingers around its drains, so A and B meet at shared
-# source columns. Each row has a dummy finger at both ends, tied to the
-# source, and the whole pair sits in a p-tap ring.
-#
-# Above each row run the met2 straps of DA, GA and S, below it those of DB,
-# GB and S. Rows are joined by met3 spines right of the rows.
-#
-# Returns a dict: bbox, pins (DA, DB, GA, GB and S on met2, B on the ring's
-# met1), order (each row's units from the left, top row first), fingers
-# (for each of A and B a list of finger centres {x y} in um), diffs (each
-# row's diffusion box, top first) and dummies (dummy finger centres).
+# rows of units, each an even number of fingers around its drains, in a
+# p-tap ring. Above each row run the met2 straps of DA, GA and S, below it
+# those of DB, GB and S, joined across rows by met3 spines. Returns a dict:
+# bbox, pins, order (each row's units, top row first), fingers (finger
+# centres of A and B), diffs, dummies and strips (tap strip boxes), in um.
 proc leyden::nmos_pair {args} {
     set spec [dict create \
         w       [list um {} [device nfet w]] \
@@ -42,7 +35,7 @@ proc leyden::nmos_pair {args} {
         lappend columns S
         lappend fingers [list dummy $L]
         lappend rows [dict create type nfet w $W columns $columns fingers $fingers \
-            top {DA GA S} bottom {DB GB S} gates {top GA bottom GB}]
+            top {DA GA S} bottom {DB GB S} gates {top GA bottom GB} symmetric 1]
     }
 
     set drawn [draw_rows $rows [lmap v $origin {steps $v}] {DA DB GA GB S}]
@@ -57,7 +50,7 @@ proc leyden::nmos_pair {args} {
     set pins [dict get $drawn pins]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins order $pattern fingers $centres \
-        diffs [dict get $drawn diffs] dummies [dict get $drawn dummies]]
+        diffs [dict get $drawn diffs] dummies [dict get $drawn dummies] strips [dict get $drawn strips]]
 }
 
 # Check a pair's pattern; returns the fingers of each unit

@@ -1,22 +1,13 @@
 # Generator pmos_mirror
 
-# pfet_01v8 cascode current mirrors. Each branch is a source device (gate G,
-# length -l) in series with a cascode device (gate GC, length -lc), and
-# -branches gives each branch's name and its count of unit cells, so a
-# ratio such as 4/3 is made of whole units. A unit is two stacks sharing
-# their drain: S | G | M | GC | D | GC | M | G | S, so neighbouring units
-# share the source column. -pattern lists the rows of units from the top,
-# the branches taking the letters A, B, C and so on; every branch's
-# centroid must lie at the pattern's centre. Each row has a dummy finger at
-# both ends tied to S, and the mirror sits in an n-tap ring in its nwell.
-#
-# Above each row run the met2 straps of every branch's drain and of GC,
-# below it those of every branch's middle node M, of G and of S.
-#
-# Returns a dict: bbox, pins (S, G, GC, and D_NAME and M_NAME of each
-# branch on met2, B on the ring's met1), order (the rows, top first), units
-# (for each branch a list of unit centres {x y} in um), diffs (each row's
-# diffusion box, top first) and dummies (dummy finger centres).
+# pfet_01v8 cascode current mirrors in an n-tap ring. Each branch is a
+# source device (gate G, length -l) in series with a cascode (gate GC,
+# length -lc), made of units of two stacks sharing their drain:
+# S | G | M | GC | D | GC | M | G | S. Above each row run the met2 straps
+# of every branch's drain and of GC, below it those of every middle node
+# M, of G and of S. Returns a dict: bbox, pins, order (the rows, top
+# first), units (unit centres of each branch), diffs, dummies and strips
+# (tap strip boxes), in um.
 proc leyden::pmos_mirror {args} {
     set spec [dict create \
         w        [list um {} [device pfet w]] \
@@ -48,7 +39,7 @@ proc leyden::pmos_mirror {args} {
         lappend columns S
         lappend fingers [list dummy $L]
         lappend rows [dict create type pfet w $W columns $columns fingers $fingers \
-            top [concat $drains GC] bottom [concat $middles G S] gates {top GC bottom G}]
+            top [concat $drains GC] bottom [concat $middles G S] gates {top GC bottom G} symmetric 1]
     }
 
     set drawn [draw_rows $rows [lmap v $origin {steps $v}] [concat S G GC $drains $middles]]
@@ -64,5 +55,5 @@ proc leyden::pmos_mirror {args} {
     set pins [dict get $drawn pins]
     dict set pins B [dict get $ring pins B]
     return [dict create bbox [dict get $ring bbox] pins $pins order $pattern units $units \
-        diffs [dict get $drawn diffs] dummies [dict get $drawn dummies]]
+        diffs [dict get $drawn diffs] dummies [dict get $drawn dummies] strips [dict get $drawn strips]]
 }

@@ -30,6 +30,7 @@ namespace eval leyden {
         licon.8a    0.08 \
         licon.11    0.055 \
         licon.14    0.19 \
+        licon.15    0.1 \
         li.1        0.17 \
         li.3        0.17 \
         li.5        0.08 \
@@ -37,6 +38,7 @@ namespace eval leyden {
         ct.1        0.17 \
         ct.2        0.19 \
         ct.4        0.0 \
+        npc.2       0.27 \
         m1.1        0.14 \
         m1.2        0.14 \
         m1.4        0.03 \
@@ -116,6 +118,22 @@ proc leyden::contact_size {via} {
         via3 { return [expr {[rule_grid via3.1] + 2 * [rule_grid via3.4]}] }
     }
     error "leyden: no contact size for '$via'"
+}
+
+# Largest distance in grid steps from a diffusion to a tap contact. LU.2
+# and LU.3 ask for 15 um; Magic grows the reach in steps to 14.915 um, and
+# half a micron is kept in hand for the ring's own inset.
+proc leyden::tap_reach {} {
+    variable grid_um
+    return [expr {round(14.5 / $grid_um)}]
+}
+
+# Largest distance in grid steps from a guard ring's box to the inner edge
+# of its contacts. Generators that leave the ring to the caller, such as
+# mos, count on it when they place tap strips.
+proc leyden::ring_reach {} {
+    variable grid_um
+    return [expr {round(5.0 / $grid_um)}]
 }
 
 # Half the side, in grid steps, of the least square pad that meets an

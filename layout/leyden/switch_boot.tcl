@@ -138,7 +138,8 @@ proc leyden::switch_boot {args} {
     foreach net {IN OUT CK vdd vss} {
         dict set pins $net [dict get $drawn pins $net]
     }
-    return [dict create bbox $bbox pins $pins devices $devices cap $cap_um overlap [format %.3f $overlap]]
+    return [dict create bbox $bbox pins $pins devices $devices cap $cap_um overlap [format %.3f $overlap] \
+        strips [dict get $drawn strips]]
 }
 
 # The first strap of a net in placed rows, from the top row down

@@ -12,7 +12,7 @@ namespace eval leyden_test {
         box_short   {leyden::guard_ring -box {0 0 2}}                    {*option -box: '0 0 2' is not x0 y0 x1 y1*}
         box_reverse {leyden::guard_ring -box {2 0 0 2}}                  {*option -box: '2 0 0 2' is empty or reversed*}
         box_grid    {leyden::guard_ring -box {0 0 2 2.001}}              {*option -box: 2.001 is off the 0.005 um grid*}
-        space_close {leyden::guard_ring -box {0 0 2 2} -space 0.265}     {*option -space: 0.265 is outside the accepted range (0.27 to 100 um*}
+        space_close {leyden::guard_ring -box {0 0 2 2} -space 0.265}     {*option -space: 0.265 is outside the accepted range (0.27 to 4.88 um*}
         width_thin  {leyden::guard_ring -box {0 0 2 2} -width 0.225}     {*option -width: 0.225 is outside the accepted range (0.23 to 10 um*}
     } {
         test ring-option-$id "guard_ring refuses $id" -body {

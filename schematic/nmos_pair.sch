@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W="tcleval([expr \{$pair(2row,w) * $pair(2row,nf)\}])"
-L="tcleval($pair(2row,l))"
-nf="tcleval($pair(2row,nf))"
+W="tcleval([expr \{$pair($key,w) * $pair($key,nf)\}])"
+L="tcleval($pair($key,l))"
+nf="tcleval($pair($key,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
-W="tcleval([expr \{$pair(2row,w) * $pair(2row,nf)\}])"
-L="tcleval($pair(2row,l))"
-nf="tcleval($pair(2row,nf))"
+W="tcleval([expr \{$pair($key,w) * $pair($key,nf)\}])"
+L="tcleval($pair($key,l))"
+nf="tcleval($pair($key,nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -28,4 +28,4 @@ C {devices/iopin.sym} 20 30 0 0 {name=p5 lab=S}
 C {devices/iopin.sym} 20 0 0 0 {name=p6 lab=B}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=S}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l2 lab=B}
-T {Interdigitated nfet input pair, sizes from sizing/library.tcl} -40 -120 0 0 0.3 0.3 {}
+T {Interdigitated nfet input pair, sizes pair(KEY,...) from sizing/library.tcl} -40 -120 0 0 0.3 0.3 {}
