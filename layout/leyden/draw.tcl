@@ -50,6 +50,20 @@ proc leyden::label_pin {name layer box} {
     port make
 }
 
+# Run a script with every layer locked, so that it paints nothing, and
+# put back the locks it found. tech revert would unlock every layer, so a
+# generator that probes its rows could not itself be probed.
+proc leyden::probe {script} {
+    set locked [tech lock]
+    tech lock *
+    set failed [catch {uplevel 1 $script} result details]
+    tech unlock *
+    if {$locked ne ""} {
+        tech lock [join $locked ,]
+    }
+    return -options $details $result
+}
+
 # Start a new cell for drawing
 proc leyden::cell_begin {name} {
     snap internal

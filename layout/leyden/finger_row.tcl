@@ -286,9 +286,7 @@ proc leyden::probe_rows {rows ox oy gap} {
     set width 0
     set probes {}
     foreach row $rows {
-        tech lock *
-        set probe [finger_row [dict merge $row {x 0 y 0}]]
-        tech revert
+        set probe [probe {finger_row [dict merge $row {x 0 y 0}]}]
         lassign [dict get $probe bbox] x0 y0 x1 y1
         lappend sizes [list [expr {-$x0}] [expr {-$y0}] [expr {$y1 - $y0}]]
         set width [expr {max($width, $x1 - $x0)}]

@@ -1,8 +1,9 @@
 # Option handling
 
 # Parse "-name value" pairs against a spec of {name {kind default range}}.
-# kind is um, int, enum, point or box; a default of {} makes the option
-# required. Every value is checked before the caller draws anything.
+# kind is um, int, enum, point, box or end (a point or a box); a default
+# of {} makes the option required. Every value is checked before the
+# caller draws anything.
 proc leyden::parse_options {caller spec arguments} {
     set accepted [lmap name [dict keys $spec] {string cat - $name}]
     set values [dict create]
@@ -49,6 +50,7 @@ proc leyden::describe {entry} {
         caps  { return "name and unit count pairs for two or more capacitors, names of letters, digits and _, counts from 1 to 1000" }
         rows  { return "one or more rows of capacitor letters, top row first" }
         box   { return "x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
+        end   { return "a point x y or a box x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
     }
     error "leyden: option kind '$kind' is unknown"
 }
@@ -103,13 +105,13 @@ proc leyden::check_value {caller name entry value} {
             }
             return $value
         }
-        point - box {
-            set size [expr {$kind eq "point" ? 2 : 4}]
-            if {[catch {llength $value} length] || $length != $size} {
+        point - box - end {
+            set sizes [dict get {point 2 box 4 end {2 4}} $kind]
+            if {[catch {llength $value} length] || $length ni $sizes} {
                 error "$caller: option -$name: '$value' is not $accepted"
             }
             set lengths [lmap item $value {on_grid $caller $name $item $accepted}]
-            if {$kind eq "box"} {
+            if {$length == 4} {
                 lassign $lengths x0 y0 x1 y1
                 if {$x1 <= $x0 || $y1 <= $y0} {
                     error "$caller: option -$name: '$value' is empty or reversed ($accepted)"

@@ -52,6 +52,7 @@ namespace eval leyden {
         m2.2        0.14 \
         m2.4        0.055 \
         m2.5        0.085 \
+        m2.6        0.0676 \
         via2.1a     0.2 \
         via2.2      0.2 \
         via2.4      0.04 \
@@ -67,6 +68,7 @@ namespace eval leyden {
         m4.1        0.3 \
         m4.2        0.3 \
         m4.3        0.065 \
+        m4.4a       0.24 \
         m4.5b       0.4 \
         capm.1      1.0 \
         capm.2a     0.84 \
@@ -118,6 +120,30 @@ proc leyden::contact_size {via} {
         via3 { return [expr {[rule_grid via3.1] + 2 * [rule_grid via3.4]}] }
     }
     error "leyden: no contact size for '$via'"
+}
+
+# Metal beyond a via's contact in grid steps: on the metal below it, on
+# the metal above it, and the part of the latter needed on every side.
+# Magic's contact already holds via.4a, via2.4 or via3.4 on every side.
+# via.5a, via2.4a, via3.5 and m2.5 ask for the rest on two opposite sides
+# only, m3.4 and m4.3 on every side.
+proc leyden::via_over {via} {
+    switch -- $via {
+        via1 {
+            set below [expr {[rule_grid via.5a] - [rule_grid via.4a]}]
+            set above [expr {[rule_grid m2.5] - [rule_grid via.4a]}]
+            return [list $below $above [expr {[rule_grid m2.4] - [rule_grid via.4a]}]]
+        }
+        via2 {
+            set around [expr {[rule_grid m3.4] - [rule_grid via2.4]}]
+            return [list [expr {[rule_grid via2.4a] - [rule_grid via2.4]}] $around $around]
+        }
+        via3 {
+            set around [expr {[rule_grid m4.3] - [rule_grid via3.4]}]
+            return [list [expr {[rule_grid via3.5] - [rule_grid via3.4]}] $around $around]
+        }
+    }
+    error "leyden: no enclosure for '$via'"
 }
 
 # Largest distance in grid steps from a diffusion to a tap contact. LU.2

@@ -86,6 +86,37 @@ The `mim_array` pattern lists the rows of active units from the top, one letter 
 
 In `switch_boot`, C3 needs no matching, so its units sit at the least capm spacing on one met3 bottom plate under one met4 sheet, with no dummies. The rows are joined by met1 spines right of their rings, which leaves met3 free over the devices for C3. The generator takes the column count of the block that gives the least bounding box, and returns the device area (`devices`, rows, rings and spines), the units' box (`cap`) and the area of C3 over the devices in um2 (`overlap`). The charging device M3 is a pfet gated by the switch's gate, so the switch needs no clock doubler. The helper devices' sizes are in `layout/leyden/switch_boot_sizes.tcl`, which the generator and the schematic both read.
 
+### Placing and wiring
+
+A composed cell places generator results beside each other and wires their pins with two procedures from `layout/leyden/compose.tcl`.
+
+`leyden::place` takes a generator call without `-origin`. It draws the call once with every layer locked to learn its bounding box, and then draws it at the origin that puts this box beside a reference box. It returns the generator's dict with the origin used added as `origin`. Any generator that takes `-origin` can be placed, whichever corner of its box the origin stands for. The procedure stops with an error if the result's box does not land where it was asked.
+
+`leyden::wire` runs a wire on one metal between two ends, each a pin box or a point. The wire meets a box at its centre, and it runs straight when the ends are level and with one bend otherwise. Where an end's metal differs from the wire's, a via stack is drawn at that end. It returns the bounding box (`bbox`) and the boxes drawn on each layer (`boxes`, keyed `m1` to `m4` and `via1` to `via3`), all in um.
+
+| Procedure | Option | Default |
+|---|---|---|
+| `place CALL` | `-beside {x0 y0 x1 y1}`, the reference box | required |
+| | `-side right\|above\|left\|below` | `right` |
+| | `-space` between the two boxes (0 to 1000) | 0 |
+| | `-align bottom\|middle\|top` for a result right or left of the box, `left\|middle\|right` for one above or below it | `middle` |
+| `wire` | `-from`, `-to`, each `{x y}` or `{x0 y0 x1 y1}` | required |
+| | `-layer m1\|m2\|m3\|m4`, the wire's metal | required |
+| | `-from_layer`, `-to_layer`, the metal of each end | required for a box, the wire's metal for a point |
+| | `-width` | the metal's least width |
+| | `-bend hv\|vh`, the horizontal or the vertical leg first from `-from` | `hv` |
+| | `-along x\|y`, the axis of the via pad on a box's own metal | `x` |
+
+For example, this places a second nfet right of the first and joins their sources on met1:
+
+    set a [leyden::mos -type nfet -w 1.0 -nf 2]
+    set b [leyden::place {leyden::mos -type nfet -w 1.0 -nf 2} -beside [dict get $a bbox] -side right -space 1.0 -align bottom]
+    leyden::wire -from [dict get $a pins S] -from_layer m1 -to [dict get $b pins S] -to_layer m1 -layer m1
+
+A middle alignment rounds down to the grid. The bbox of `mos` leaves out a pfet's own nwell, which reaches beyond it, so choose `-space` with the well in mind.
+
+Magic draws each via as its cut grown by the lower metal's enclosure (0.26 um for via1, 0.28 um for via2 and 0.32 um for via3). Every pad of a stack meets the kit's enclosure rules, and the pads between the two ends meet the area rules, as does the pad on the wire's metal when the wire alone falls short of its area rule. The pad on a pin's own metal grows along `-along`, and across it only as far as a rule asks on every side (m3.4 or m4.3), so that it stays within the strap or bar that the pin belongs to. A pin that is narrower than the contact is overhung by it on both sides. The met1 bars of `mos` are 0.23 um wide, and a via1 centred on a gate bar comes within 0.125 um of the drain strap, which breaks m1.2. In that case pass, instead of the pin, a box of the contact's height that shares one edge with the pin, so that the contact overhangs the pin only on the side where there is room (above a gate bar, below a source strap).
+
 ## Adding a cell
 
 A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic, in `schematic/CELL.sch` unless its family shares one, and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it.
