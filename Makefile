@@ -9,8 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x
-GATELESS_CELLS := mim_csf mim_ab
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x res_10k res_100k
+GATELESS_CELLS := mim_csf mim_ab res_10k res_100k
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)
@@ -18,7 +18,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-stress hand-run
+.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -69,6 +69,7 @@ $(eval $(call shared_netlist,mos_n,mos_nfet))
 $(eval $(call shared_netlist,mos_p,mos_pfet))
 $(eval $(call shared_netlist,pair_,nmos_pair))
 $(eval $(call shared_netlist,boot_,switch_boot))
+$(eval $(call shared_netlist,res_,resistor))
 
 # Unit tests
 unit: layouts
@@ -119,6 +120,21 @@ hand-run:
 	@cp benches/hand/$(DECK).sp build/netlist/$(CELL).spice build/hand/
 	@cd build/hand && ngspice -b $(DECK).sp > $(DECK).log 2>&1; status=$$?; \
 		grep -E '^[a-z_]+ = ' $(DECK).log; exit $$status
+
+# res_100k from its schematic netlist at -40 C, 27 C and 125 C: the kit's
+# model, whose behavioural body loses tc1 and tc2, against a copy of the
+# body that keeps them. The copy takes the sample's width and summed
+# length from the sizing file. Six figures must be printed.
+resistor-temp: build/netlist/res_100k.spice
+	@mkdir -p build/restemp
+	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/restemp/models.spice
+	@echo 'source sizing/library.tcl; puts ".param w = $$res(100k,w) l = [expr {$$res(100k,l) * $$res(100k,segments)}]"' \
+		| tclsh > build/restemp/geometry.spice
+	@cp benches/resistor_temp.sp build/netlist/res_100k.spice build/restemp/
+	@cd build/restemp && ngspice -b resistor_temp.sp > resistor_temp.log 2>&1; status=$$?; \
+		grep -E '^[a-z_]+ = ' resistor_temp.log; \
+		[ $$status -eq 0 ] && [ $$(grep -c -E '^[a-z_]+ = [-0-9.e+]+$$' resistor_temp.log) -eq 6 ] || \
+		{ echo "resistor-temp: FAIL, ngspice exit $$status or figures missing (build/restemp/resistor_temp.log)"; exit 1; }
 
 # Voltage across every device of the extracted boot_1x against 1.98 V,
 # and its excess over the switch's own inverter and load drawn apart in

@@ -59,3 +59,11 @@ array set boot {
     1x,w 1.0  1x,l 0.15  1x,nf 1  1x,cunits 8   1x,cunit 3.0
     2x,w 2.0  2x,l 0.15  2x,nf 2  2x,cunits 12  2x,cunit 3.0
 }
+
+# Resistor samples: width (one of the kit's five), length of each segment
+# between its contact slots, and segments in series. 10k comes to about
+# 10 kOhm, 100k to about 100 kOhm at tt.
+array set res {
+    10k,w   1.41  10k,l   3.35   10k,segments  2
+    100k,w  0.69  100k,l  5.285  100k,segments 6
+}

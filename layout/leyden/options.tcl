@@ -1,8 +1,9 @@
 # Option handling
 
 # Parse "-name value" pairs against a spec of {name {kind default range}}.
-# kind is um, int, enum, point or box; a default of {} makes the option
-# required. Every value is checked before the caller draws anything.
+# kind is um, choice (one of the listed lengths in um), int, enum, point
+# or box; a default of {} makes the option required. Every value is
+# checked before the caller draws anything.
 proc leyden::parse_options {caller spec arguments} {
     set accepted [lmap name [dict keys $spec] {string cat - $name}]
     set values [dict create]
@@ -43,6 +44,7 @@ proc leyden::describe {entry} {
     lassign $entry kind default range
     switch -- $kind {
         um    { return "[lindex $range 0] to [lindex $range 1] um on the $grid_um um grid" }
+        choice { return "one of [join $range {, }] um" }
         int   { return "an integer from [lindex $range 0] to [lindex $range 1]" }
         enum  { return "one of [join $range {, }]" }
         point { return "x y in um on the $grid_um um grid" }
@@ -64,6 +66,15 @@ proc leyden::check_value {caller name entry value} {
                 error "$caller: option -$name: $value is outside the accepted range ($accepted)"
             }
             return $length
+        }
+        choice {
+            set length [on_grid $caller $name $value $accepted]
+            foreach allowed $range {
+                if {abs($length - $allowed) < 1e-9} {
+                    return $length
+                }
+            }
+            error "$caller: option -$name: $value is not accepted ($accepted)"
         }
         int {
             if {![string is integer -strict $value]} {

@@ -21,7 +21,9 @@ namespace eval leyden {
         poly.5      0.055 \
         poly.7      0.25 \
         poly.8      0.13 \
+        poly.9      0.48 \
         licon.1     0.17 \
+        licon.1c    2.0 \
         licon.2     0.17 \
         licon.5a    0.04 \
         licon.5c    0.06 \
@@ -81,10 +83,16 @@ namespace eval leyden {
     # check between a MIM and unrelated metal3; the kit's KLayout deck asks
     # for less, and signoff runs both.
 
-    # Device ranges of the kit's 1.8 V transistors (per-finger width)
+    # Device ranges of the kit's 1.8 V transistors (per-finger width) and
+    # of its 2 kOhm/sq poly resistor: the five widths it models, and the
+    # length between the contact slots. The kit's least length is 0.5 um,
+    # but that leaves a 0.34 um body between the heads, which Magic's
+    # uhrpoly width rule (P+ poly.1a, 0.35 um) refuses, so the least length
+    # here is 0.51 um. The longest segment, 100 um, is this library's own.
     variable devices [dict create \
         nfet {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndc w {0.42 100} l {0.15 100}} \
         pfet {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdc w {0.42 100} l {0.15 100}} \
+        xhigh_po {model sky130_fd_pr__res_xhigh_po body xpres head xpc w {0.35 0.69 1.41 2.85 5.73} l {0.51 100}} \
     ]
 }
 
@@ -118,6 +126,14 @@ proc leyden::contact_size {via} {
         via3 { return [expr {[rule_grid via3.1] + 2 * [rule_grid via3.4]}] }
     }
     error "leyden: no contact size for '$via'"
+}
+
+# Length in grid steps of a poly resistor's contact head: one slot
+# licon (licon.1c) with the li.5 border that Magic keeps round it inside
+# the xpc. The kit measures the resistor's length between the slots'
+# inner edges, so the drawn body is two li.5 borders shorter.
+proc leyden::res_head {} {
+    return [expr {[rule_grid licon.1c] + 2 * [rule_grid li.5]}]
 }
 
 # Largest distance in grid steps from a diffusion to a tap contact. LU.2

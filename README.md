@@ -13,6 +13,7 @@ Leyden cells is a SKY130 layout library written as Magic Tcl generators. It is p
 | KLayout and its Python module (`klayout`) | runs the ring-closure check and the kit's DRC deck inside `signoff` |
 | `signoff` | the project's sign-off, which judges DRC, LVS, extraction and the specification |
 | GNU make, patch, Python 3 | drive the build and the tests |
+| Tcl (`tclsh`) | reads the sizing file for `make resistor-temp` |
 
 `PDK_ROOT` must point at the folder that holds the `sky130A` kit. xschem needs a `.xschem` folder under your `HOME`, which the build makes if it is missing.
 
@@ -43,6 +44,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
+| `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
 
 ## Configurations
 
@@ -64,7 +66,7 @@ The generators form the Tcl package `leyden` in `layout/leyden/`. Load it in a M
     set ring [leyden::guard_ring -kind p -box [dict get $device bbox]]
     leyden::cell_end my_cell
 
-Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a box for each pin). The pins of `mos` and `guard_ring` are on met1, those of the other generators on met2, and the dummy pin of `mim_array` on met3. An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
+Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a box for each pin). The pins of `mos`, `guard_ring` and `resistor` are on met1, those of the other generators on met2, and the dummy pin of `mim_array` on met3. An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
 
 | Generator | Options | Draws |
 |---|---|---|
@@ -75,6 +77,7 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 | `switch_tg` | `-wn`, `-wp` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 50), `-wni`, `-wpi` (the inverter, 0.42 to 100), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
 | `switch_boot` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (the switch, 1 to 50), `-cunits` (C3 units, 1 to 64), `-cunit` (their side, 2 to 30), `-cplace over\|beside`, `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT after Abo and Gray, driven by CK alone, with the bootstrap capacitor C3 as one block of MIM units over the devices (`over`, the default) or right of them (`beside`) |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
+| `resistor` | `-w` (one of 0.35, 0.69, 1.41, 2.85, 5.73), `-l` (per segment, 0.51 to 100), `-segments` (1 to 50), `-origin {x y}` | sky130_fd_pr__res_xhigh_po segments in series, with a dummy segment at each end, in a p-tap ring |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
 
@@ -85,6 +88,12 @@ In `nmos_pair` a unit is an even number of fingers around its drains, so A and B
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
 In `switch_boot`, C3 needs no matching, so its units sit at the least capm spacing on one met3 bottom plate under one met4 sheet, with no dummies. The rows are joined by met1 spines right of their rings, which leaves met3 free over the devices for C3. The generator takes the column count of the block that gives the least bounding box, and returns the device area (`devices`, rows, rings and spines), the units' box (`cap`) and the area of C3 over the devices in um2 (`overlap`). The charging device M3 is a pfet gated by the switch's gate, so the switch needs no clock doubler. The helper devices' sizes are in `layout/leyden/switch_boot_sizes.tcl`, which the generator and the schematic both read.
+
+In `resistor`, `-l` is the length that the kit models and measures, between the inner edges of the two contact slots of a segment. The drawn body (Magic's `xpres`) is 0.16 um shorter, and each contact head (`xpc`) is 2.16 um long, one 2 um slot with its border. The kit's least length is 0.5 um, but it leaves a body of 0.34 um, which Magic's uhrpoly width rule (P+ poly.1a, 0.35 um) refuses, so the generator takes 0.51 um and more. The segments stand side by side, 0.48 um apart (poly.9), and li1 joins their heads at the top and the bottom in turn. Pin A is the first segment's bottom head and pin B the last segment's free head, each a met1 pad over the head. The dummy segment at each end has both heads tied to the ring on li1. The ring lies 0.48 um from every head and body, and its pin is `sub`, which is also the resistor's body terminal. The generator returns the body of each segment in series order (`segments`), those of the dummies (`dummies`) and the box of the heads and bodies (`array`).
+
+Note that Magic's `xhrpoly` is the kit's 300 ohm/sq resistor, sky130_fd_pr__res_high_po, and `xpres` (also called `uhrpoly`) the 2 kOhm/sq sky130_fd_pr__res_xhigh_po that this generator draws.
+
+`signoff`'s LVS adds the lengths of resistors in series and drops a resistor whose ends are on one net, so the schematic of a resistor sample holds one resistor whose length is the sum of its segments, and no dummy. It compares the width and the summed length, and not the body terminal.
 
 ## Adding a cell
 
@@ -98,6 +107,7 @@ Some families of samples share one schematic, which takes the sizes of the cell'
 | `mos_pKEY` | `schematic/mos_pfet.sch` | `lib(pKEY,...)` |
 | `pair_KEY` | `schematic/nmos_pair.sch` | `pair(KEY,...)` |
 | `boot_KEY` | `schematic/switch_boot.sch` | `boot(KEY,...)` for M11 and C3, and the generator's own helper sizes |
+| `res_KEY` | `schematic/resistor.sch` | `res(KEY,...)` |
 
 ## Own checks
 
@@ -118,6 +128,12 @@ The device-stress check (`checks/device_stress.py`) reads an ngspice raw file, A
 Even a plain inverter overshoots 1.98 V slightly on its own 0.5 ns edge at ff (design review N5). So each deck also carries a reference, which `checks/reference_inverter.py` copies from the extracted cell: the switch's own inverter, with every device and wiring capacitance on its output CKB, driven by the same CK. The peak and the excess are separate rows, `part:switch_boot:stress` and `part:switch_boot:stress_excess` in `signoff/pending`.
 
 The faults in `tests/faults/` are deliberate test bugs. `signoff run` plants each in a copy of the project and checks that a check or test that passes without it fails with it.
+
+## Resistor temperature
+
+The kit's model of sky130_fd_pr__res_xhigh_po makes the body's resistance depend on its own voltage, so ngspice treats the body as a behavioural resistor and drops the tc1 and tc2 of its model card. Only the contact heads keep their temperature coefficients, and the resistance barely moves with temperature. The resistor figures at ss (125 C) and ff (-40 C) therefore hold the corners' sheet resistance but no temperature drift of the body.
+
+`make resistor-temp` shows the difference on `res_100k`. It runs `benches/resistor_temp.sp` on the schematic netlist in `build/restemp/`, with the kit's combined models at tt, and prints the resistance at -40 C, 27 C and 125 C on the kit's model (`kit_cold_kohm`, `kit_room_kohm`, `kit_hot_kohm`) and on a copy of the model's body and heads that carries tc1 and tc2 through ngspice's `temper` (`copy_cold_kohm` and so on). The target is not part of `make test`, and its figures are in the report Resistor figures.
 
 ## Repository layout
 
