@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 tg_1x tg_2x boot_1x boot_2x
+LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 nmirror_4to1 nmirror_2to1 tg_1x tg_2x boot_1x boot_2x
 GATELESS_CELLS := mim_csf mim_ab
 CELLS := $(LIBRARY_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
@@ -18,7 +18,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-stress hand-run
+.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-stress hand-run
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -52,8 +52,9 @@ build/netlist/%.spice: schematic/%.sch $(wildcard sizing/*.tcl)
 
 # Families of samples that share one schematic: cell PREFIXKEY takes its
 # sizes from the sizing file's entries for KEY (mos_p1 from lib(p1,...),
-# pair_1row from pair(1row,...), boot_1x from boot(1x,...)), and the
-# bootstrapped switch its helpers from the generator's own sizes
+# pair_1row from pair(1row,...), nmirror_2to1 from nmirror(2to1,...),
+# boot_1x from boot(1x,...)), and the bootstrapped switch its helpers from
+# the generator's own sizes
 define shared_netlist
 build/netlist/$(1)%.spice: schematic/$(2).sch sizing/library.tcl layout/leyden/switch_boot_sizes.tcl
 	@mkdir -p build/netlist build/log $$(HOME)/.xschem
@@ -68,6 +69,7 @@ endef
 $(eval $(call shared_netlist,mos_n,mos_nfet))
 $(eval $(call shared_netlist,mos_p,mos_pfet))
 $(eval $(call shared_netlist,pair_,nmos_pair))
+$(eval $(call shared_netlist,nmirror_,nmos_mirror))
 $(eval $(call shared_netlist,boot_,switch_boot))
 
 # Unit tests
@@ -106,19 +108,27 @@ time-ngspice:
 		echo "wall time of ngspice inverter_tran: $$(( ($$(date +%s%N) - start) / 1000000 )) ms on $$(nproc) cores"; exit $$status
 
 # Operating points of schematic netlists at tt, for the hand comparisons:
-# mirror_4to3's output resistance and tg_1x's on-resistance
+# mirror_4to3's output resistance, tg_1x's on-resistance and the ratio
+# spread of the nfet mirrors from Pelgrom's law
 hand-mirror: build/netlist/mirror_4to3.spice
 	@$(MAKE) --no-print-directory hand-run DECK=mirror_rout CELL=mirror_4to3
 
 hand-switch: build/netlist/tg_1x.spice
 	@$(MAKE) --no-print-directory hand-run DECK=tg_ron CELL=tg_1x
 
+hand-nmirror: build/netlist/nmirror_4to1.spice build/netlist/nmirror_2to1.spice
+	@$(MAKE) --no-print-directory hand-run DECK=nmirror_match CELL="nmirror_4to1 nmirror_2to1"
+
+# The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
+# without its hsa mode ngspice models a device of several fingers otherwise
 hand-run:
 	@mkdir -p build/hand
+	@cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/hand/.spiceinit
 	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/hand/models.spice
-	@cp benches/hand/$(DECK).sp build/netlist/$(CELL).spice build/hand/
+	@cp benches/hand/$(DECK).sp $(CELL:%=build/netlist/%.spice) build/hand/
 	@cd build/hand && ngspice -b $(DECK).sp > $(DECK).log 2>&1; status=$$?; \
-		grep -E '^[a-z_]+ = ' $(DECK).log; exit $$status
+		grep -E '^[a-z0-9_]+ = ' $(DECK).log; \
+		if grep -q -E '^[a-z0-9_]+ = $$' $(DECK).log; then echo "$(DECK): a figure has no value"; exit 1; fi; exit $$status
 
 # Voltage across every device of the extracted boot_1x against 1.98 V,
 # and its excess over the switch's own inverter and load drawn apart in

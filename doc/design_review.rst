@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Of the review of the next blocks, N5 is covered. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Of the review of the next blocks, N5 is covered. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1

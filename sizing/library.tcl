@@ -45,6 +45,15 @@ array set mirror {
     3to1,w  2.0  3to1,l  1.0  3to1,lc  0.5  3to1,branches {ref 2 out 6}  3to1,pattern {BABB BBAB}
 }
 
+# nfet cascode-mirror samples, keyed as the pfet ones: 4to1 a bias branch
+# that makes 12 uA from the core's 3 uA, 2to1 an OTA sink that makes the
+# folded branch's 10 uA from a 5 uA reference. The sink's larger fingers
+# halve its spread, which adds to the OTA's offset.
+array set nmirror {
+    4to1,w  2.0  4to1,l  2.0  4to1,lc  0.5  4to1,branches {ref 1 out 4}  4to1,pattern BBABB
+    2to1,w  4.0  2to1,l  4.0  2to1,lc  0.5  2to1,branches {ref 2 out 4}  2to1,pattern {BAB BAB}
+}
+
 # Switch samples. Transmission gates: switch nfet and pfet widths per
 # finger, length, fingers, and the inverter's nfet and pfet widths.
 array set tg {

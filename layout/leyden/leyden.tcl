@@ -4,7 +4,7 @@ namespace eval leyden {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules options draw mos guard_ring mim_array finger_row nmos_pair pmos_mirror switch_tg switch_boot_sizes switch_boot} {
+foreach part {rules options draw mos guard_ring mim_array finger_row nmos_pair mirror switch_tg switch_boot_sizes switch_boot} {
     source [file join $leyden::home $part.tcl]
 }
 

@@ -45,6 +45,7 @@ namespace eval leyden_test {
         pair_wide  {leyden::nmos_pair -w 1 -l 0.15 -nf 200 -pattern ABBA}                 none
         pair_small {leyden::nmos_pair -w 2 -l 1 -nf 8 -pattern {ABBA BAAB}}               none
         mirror_big {leyden::pmos_mirror -w 30 -l 2 -lc 1 -branches {ref 3 out 4} -pattern BABABAB} some
+        nmirror_big {leyden::nmos_mirror -w 30 -l 2 -lc 1 -branches {ref 3 out 4} -pattern BABABAB} some
     } {
         test latchup-strips-$id "tap strips of $id" -body {
             fresh strips_$id

@@ -1,25 +1,36 @@
-# Generator pmos_mirror
+# Generators pmos_mirror and nmos_mirror
 
-# pfet_01v8 cascode current mirrors in an n-tap ring. Each branch is a
-# source device (gate G, length -l) in series with a cascode (gate GC,
-# length -lc), made of units of two stacks sharing their drain:
+# pfet_01v8 cascode current mirrors in an n-tap ring, drawn by mirror
+proc leyden::pmos_mirror {args} {
+    return [mirror pmos_mirror pfet $args]
+}
+
+# nfet_01v8 cascode current mirrors in a p-tap ring, drawn by mirror
+proc leyden::nmos_mirror {args} {
+    return [mirror nmos_mirror nfet $args]
+}
+
+# Cascode current mirrors of one device type. Each branch is a source
+# device (gate G, length -l) in series with a cascode (gate GC, length
+# -lc), made of units of two stacks sharing their drain:
 # S | G | M | GC | D | GC | M | G | S. Above each row run the met2 straps
 # of every branch's drain and of GC, below it those of every middle node
-# M, of G and of S. Returns a dict: bbox, pins, order (the rows, top
-# first), units (unit centres of each branch), diffs, dummies and strips
-# (tap strip boxes), in um.
-proc leyden::pmos_mirror {args} {
+# M, of G and of S. A pfet mirror sits in an n-tap ring in its nwell, an
+# nfet mirror in a p-tap ring in the substrate. Returns a dict: bbox,
+# pins, order (the rows, top first), units (unit centres of each branch),
+# diffs, dummies and strips (tap strip boxes), in um.
+proc leyden::mirror {caller type arguments} {
     set spec [dict create \
-        w        [list um {} [device pfet w]] \
-        l        [list um 0.15 [device pfet l]] \
-        lc       [list um 0.15 [device pfet l]] \
+        w        [list um {} [device $type w]] \
+        l        [list um 0.15 [device $type l]] \
+        lc       [list um 0.15 [device $type l]] \
         branches {caps {} {}} \
         pattern  {rows {} {}} \
         origin   {point {0 0} {}} \
     ]
-    set options [parse_options pmos_mirror $spec $args]
+    set options [parse_options $caller $spec $arguments]
     dict with options {}
-    set letters [check_centroid pmos_mirror $branches $pattern branch]
+    set letters [check_centroid $caller $branches $pattern branch]
     set names [dict keys $branches]
 
     set W [steps $w]
@@ -38,12 +49,12 @@ proc leyden::pmos_mirror {args} {
         }
         lappend columns S
         lappend fingers [list dummy $L]
-        lappend rows [dict create type pfet w $W columns $columns fingers $fingers \
+        lappend rows [dict create type $type w $W columns $columns fingers $fingers \
             top [concat $drains GC] bottom [concat $middles G S] gates {top GC bottom G} symmetric 1]
     }
 
     set drawn [draw_rows $rows [lmap v $origin {steps $v}] [concat S G GC $drains $middles]]
-    set ring [guard_ring -kind n -box [dict get $drawn bbox]]
+    set ring [guard_ring -kind [dict get {nfet p pfet n} $type] -box [dict get $drawn bbox]]
 
     # Unit centres: the middle of each unit's four fingers
     set by_letter [unit_centres $drawn $pattern 4]

@@ -42,6 +42,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make hand-switch` | the operating point of `tg_1x` from its schematic netlist, for the hand comparison of its on-resistance |
 | `make signoff` | `signoff run` on `signoff/library.toml` and `signoff/integrator.toml` |
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
+| `make hand-nmirror` | the operating points of `nmirror_4to1` and `nmirror_2to1` from their schematic netlists, for the comparison of their ratio spread with Pelgrom's law |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
 
 ## Configurations
@@ -72,15 +73,16 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 | `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, 0.27 to 4.88), `-width` (0.23 to 10) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
 | `nmos_pair` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (fingers of each device, 2 to 200), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
 | `pmos_mirror` | `-w` (per finger, 0.42 to 100), `-l` (source devices, 0.15 to 100), `-lc` (cascodes, 0.15 to 100), `-branches {name units ...}`, `-pattern {row ...}`, `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
+| `nmos_mirror` | the options of `pmos_mirror` | the same mirror of nfet_01v8 devices in a p-tap ring in the substrate |
 | `switch_tg` | `-wn`, `-wp` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 50), `-wni`, `-wpi` (the inverter, 0.42 to 100), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
 | `switch_boot` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (the switch, 1 to 50), `-cunits` (C3 units, 1 to 64), `-cunit` (their side, 2 to 30), `-cplace over\|beside`, `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT after Abo and Gray, driven by CK alone, with the bootstrap capacitor C3 as one block of MIM units over the devices (`over`, the default) or right of them (`beside`) |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
 
-Every diffusion must lie within 15 um of a tap contact (rules LU.2 and LU.3). The generators keep 14.5 um (`leyden::tap_reach`). A ring keeps its contacts within 5 um of its box (`leyden::ring_reach`): `guard_ring` puts them in the middle of a narrow ring and 0.12 um from the inner edge of a wide one, and refuses a `-space` above 4.88 um. Where the ring round a device cannot reach the middle of its diffusion, the generator breaks the diffusion at a source or drain column and draws a contacted tap strip of the body's kind there, spanning the diffusion's height. The column is then drawn on each side of the strip. `mos` counts on a ring at up to `ring_reach` from its box, and the row generators on their own rings. In `nmos_pair` and `pmos_mirror` the strips are mirrored about each row's middle, so every device keeps its centroid. A strip is joined to the ring through the well or substrate it shares with it, and each generator returns its strips (`strips`). A device that the ring reaches, as every sample but `mos_p58` and `pair_long` is, gets no strip.
+Every diffusion must lie within 15 um of a tap contact (rules LU.2 and LU.3). The generators keep 14.5 um (`leyden::tap_reach`). A ring keeps its contacts within 5 um of its box (`leyden::ring_reach`): `guard_ring` puts them in the middle of a narrow ring and 0.12 um from the inner edge of a wide one, and refuses a `-space` above 4.88 um. Where the ring round a device cannot reach the middle of its diffusion, the generator breaks the diffusion at a source or drain column and draws a contacted tap strip of the body's kind there, spanning the diffusion's height. The column is then drawn on each side of the strip. `mos` counts on a ring at up to `ring_reach` from its box, and the row generators on their own rings. In `nmos_pair` and the mirror generators the strips are mirrored about each row's middle, so every device keeps its centroid. A strip is joined to the ring through the well or substrate it shares with it, and each generator returns its strips (`strips`). A device that the ring reaches, as every sample but `mos_p58` and `pair_long` is, gets no strip.
 
-In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. Both generators refuse a pattern whose devices or branches do not share their centroid, and both run their nets on met2 straps above and below each row, joined across rows by met3 spines. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
+In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
@@ -97,6 +99,7 @@ Some families of samples share one schematic, which takes the sizes of the cell'
 | `mos_nKEY` | `schematic/mos_nfet.sch` | `lib(nKEY,...)` |
 | `mos_pKEY` | `schematic/mos_pfet.sch` | `lib(pKEY,...)` |
 | `pair_KEY` | `schematic/nmos_pair.sch` | `pair(KEY,...)` |
+| `nmirror_KEY` | `schematic/nmos_mirror.sch` | `nmirror(KEY,...)`, with branches named `ref` and `out` |
 | `boot_KEY` | `schematic/switch_boot.sch` | `boot(KEY,...)` for M11 and C3, and the generator's own helper sizes |
 
 ## Own checks
