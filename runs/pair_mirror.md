@@ -36,3 +36,5 @@ The mirrors are biased as stacked-diode cascodes, with the output held at the re
 | `mirror_3to1` | 30 uA | 247.3 MOhm | 127.8 MOhm | 546.9 MOhm |
 
 The output resistance of `mirror_4to3` at tt was compared with the operating point of its schematic netlist, with `make hand-mirror` (`benches/hand/mirror_rout.sp` at tt on the kit's combined library). The output cascode has gm of 136.3 uS, gmb of 23.0 uS and ro of 1.092 MOhm, and the source device ro of 1.041 MOhm, so (gm + gmb) ro ro gives 181.1 MOhm. The same schematic netlist measured 181.2 MOhm over 0.2 V, and the extracted netlist 167.3 MOhm, 8 % below the hand value.
+
+The mirror figures above were taken with two faults of the measurement, which were corrected later. The bench passed currents on as six-digit text, and the hand run lacked the kit's ngspice initialisation. The re-measured figures, with the extracted `mirror_4to3` 1.4 % above its hand value, are in nfet mirror figures, pfet samples re-measured.
