@@ -11,26 +11,28 @@ PYTHON ?= python3
 
 LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 nmirror_4to1 nmirror_2to1 tg_1x tg_2x boot_1x boot_2x res_10k res_100k
 GATELESS_CELLS := mim_csf mim_ab res_10k res_100k
-CELLS := $(LIBRARY_CELLS)
+INTEGRATOR_CELLS := bias
+CELLS := $(LIBRARY_CELLS) $(INTEGRATOR_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)
 
 # Sizing file of each cell
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
+$(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
 
-test: unit check-rings signoff check-stress
+test: unit check-rings signoff bias-temperature check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice
 
 # Layout: Magic writes build/mag/CELL.mag and build/gds/CELL.gds
-build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) sizing/library.tcl
+build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) $(wildcard sizing/*.tcl)
 	@mkdir -p build/log
 	@echo "layout $*"
 	@rm -f build/mag/$*.mag $@
@@ -73,6 +75,12 @@ $(eval $(call shared_netlist,nmirror_,nmos_mirror))
 $(eval $(call shared_netlist,boot_,switch_boot))
 $(eval $(call shared_netlist,res_,resistor))
 
+# The replica of the bias's reference device MN1 that bias_dc measures gm
+# on, from the same sizes
+build/netlist/bias_replica.spice: sizing/integrator.tcl
+	@mkdir -p build/netlist
+	@echo 'source sizing/integrator.tcl; puts "* Replica of MN1, written from sizing/integrator.tcl\n.subckt bias_replica d g s b\nXM d g s b sky130_fd_pr__nfet_01v8 L=$$bias(ln) W=$$bias(wn) nf=1 m=$$bias(fingers)\n.ends"' | tclsh > $@
+
 # Unit tests
 unit: layouts
 	@mkdir -p build
@@ -84,7 +92,7 @@ unit: layouts
 
 # Ring-closure check on every library cell; cells without transistors may have no gate
 check-rings: layouts
-	@$(PYTHON) checks/ring_closure.py $(patsubst %,build/gds/%.gds,$(filter-out $(GATELESS_CELLS),$(LIBRARY_CELLS)))
+	@$(PYTHON) checks/ring_closure.py $(patsubst %,build/gds/%.gds,$(filter-out $(GATELESS_CELLS),$(CELLS)))
 	@$(PYTHON) checks/ring_closure.py --min-gates 0 $(GATELESS_CELLS:%=build/gds/%.gds)
 
 # Sign-off of every configuration; each verdict is printed, and a FAIL or
@@ -95,6 +103,18 @@ signoff: layouts netlists
 		signoff run $$config || status=1; \
 		echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; exit $$status
+
+# The bias with its resistor's temperature coefficients, which ngspice
+# drops from the kit's model (design review N3), at the corners and the
+# crossings of its own configuration
+# Outside CI: the bias with the kit's resistor model at the crossings
+bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
+		echo "wall time of signoff run signoff/bias_crossings.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
+
+bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+	@start=$$(date +%s); signoff run signoff/bias_temperature.toml; status=$$?; \
+		echo "wall time of signoff run signoff/bias_temperature.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
 clean:
 	rm -rf build
@@ -120,6 +140,19 @@ hand-switch: build/netlist/tg_1x.spice
 hand-nmirror: build/netlist/nmirror_4to1.spice build/netlist/nmirror_2to1.spice
 	@$(MAKE) --no-print-directory hand-run DECK=nmirror_match CELL="nmirror_4to1 nmirror_2to1"
 
+# The bias's reference current at tt against the constant-gm formula
+# R is read as resistor_dc reads its samples, on the bias's own resistor
+# instance copied from the netlist into build/hand/bias_resistor.spice
+hand-bias: build/netlist/bias.spice
+	@mkdir -p build/hand
+	@{ echo '* The resistor of bias, copied from build/netlist/bias.spice by make hand-bias'; \
+		echo '.subckt bias_resistor a b sub'; \
+		grep -E '^XR1 ' $< | sed -E 's/^XR1 [^ ]+ [^ ]+ [^ ]+ /XR1 a b sub /'; \
+		echo '.ends'; } > build/hand/bias_resistor.spice
+	@grep -q '^XR1 a b sub sky130_fd_pr__res_xhigh_po' build/hand/bias_resistor.spice || \
+		{ echo 'hand-bias: no res_xhigh_po instance XR1 in $<'; exit 1; }
+	@$(MAKE) --no-print-directory hand-run DECK=bias_iref CELL=bias
+
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise
 hand-run:
@@ -140,7 +173,7 @@ resistor-temp: build/netlist/res_100k.spice
 	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > build/restemp/models.spice
 	@echo 'source sizing/library.tcl; puts ".param w = $$res(100k,w) l = [expr {$$res(100k,l) * $$res(100k,segments)}]"' \
 		| tclsh > build/restemp/geometry.spice
-	@cp benches/resistor_temp.sp build/netlist/res_100k.spice build/restemp/
+	@cp benches/resistor_temp.sp benches/xhigh_po_tc.spice build/netlist/res_100k.spice build/restemp/
 	@cd build/restemp && ngspice -b resistor_temp.sp > resistor_temp.log 2>&1; status=$$?; \
 		grep -E '^[a-z_]+ = ' resistor_temp.log; \
 		[ $$status -eq 0 ] && [ $$(grep -c -E '^[a-z_]+ = [-0-9.e+]+$$' resistor_temp.log) -eq 6 ] || \
@@ -166,6 +199,7 @@ $(STRESS)/%/stress.raw: build/extracted/boot_1x.spice benches/switch_stress.sp c
 	@mkdir -p $(@D)
 	@cp build/extracted/boot_1x.spice $(@D)/cells.spice
 	@cp benches/switch_stress.sp $(@D)/
+	@cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(@D)/.spiceinit
 	@$(PYTHON) checks/reference_inverter.py --netlist $(@D)/cells.spice --subckt boot_1x \
 		--input CK --output ckb --write $(@D)/reference.spice
 	@set -- $(stress_$*); \

@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg`` and ``switch_boot`` generators, their sample cells signed off with ``signoff run signoff/library.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron`` and ``switch_track`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R10, R12 and R14 only in part. Of the review of the next blocks, N5 is covered. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` cell judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc`` and ``bias_dc`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N3 and N5 are covered. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -53,7 +53,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - The constant-gm current rises about 3.6 times at 125 C and 1.62 V with low resistance (ff and ss), a crossing that the CI corners never reach.
      - serious
      - The bias-scaled current stays at or below 60 uA at tt. Both crossings run outside CI, and a miss is kept as a row or listed.
-     - Not built yet: the bias and ``integrator_tran``. The plan requires ``integrator_tran`` at ff and at ss, each at 125 C, 1.62 V and low resistance.
+     - In part. ``make bias-temperature`` (in ``make test``) and ``make bias-crossings`` (outside CI) run ``bias_dc`` on the extracted bias at both hot, low-resistance crossings. With the resistor's temperature coefficients kept, the reference current is 1.98 times its tt value at ff and 2.04 times at ss, because the reference runs near weak inversion, and the bias started at both (Bias figures, Crossings). Not built yet: ``integrator_tran``, which the plan requires at ff and at ss, each at 125 C, 1.62 V and low resistance.
    * - R9
      - A conventional one-bit loop with the NTF (1 - z^-1)^3 is unstable, so a simulated test against equation (4) can never pass.
      - serious
@@ -118,7 +118,7 @@ Before the bias, the OTA, the comparator and the estimator were designed, the pl
      - ngspice ignores tc1 and tc2 of res_xhigh_po, whose body value depends on its own voltage, so the constant-gm current reads 1.03 times its tt value at ss where the coefficients give 1.61 times.
      - serious, checked
      - Every temperature figure of the bias is also run with a copy of the resistor whose value carries tc1 and tc2 through ``temper``, and the gap stands as a 'tool:' row in ``signoff/pending``.
-     - Not built yet: the bias and its benches.
+     - ``make resistor-temp`` shows the gap on ``res_100k`` (100.02 kOhm and 99.99 kOhm at -40 C and 125 C on the kit's model, 117.19 kOhm and 78.03 kOhm with the copy). ``make bias-temperature`` runs ``signoff/bias_temperature.toml``, ``bias_dc`` with the copy at the block's corners and the crossings, and the bias meets its rows there (SIGNOFF PASS). The hand comparison of the reference current at 125 C and at -40 C against tt is in Bias figures, Hand comparisons: 1.732 and 0.674 simulated, 1.692 and 0.660 from the weak-inversion law. The gap stands as ``part:bias:resistor_tc`` in ``signoff/pending``.
    * - N4
      - Designated settling steps that start at y + x = plus or minus 0.45 V let a threshold that errs by 48 mV fire on a 3 mV state error, and ``integrator_tran`` then fails with every limit met.
      - minor

@@ -13,7 +13,7 @@ Leyden cells is a SKY130 layout library written as Magic Tcl generators. It is p
 | KLayout and its Python module (`klayout`) | runs the ring-closure check and the kit's DRC deck inside `signoff` |
 | `signoff` | the project's sign-off, which judges DRC, LVS, extraction and the specification |
 | GNU make, patch, Python 3 | drive the build and the tests |
-| Tcl (`tclsh`) | reads the sizing file for `make resistor-temp` |
+| Tcl (`tclsh`) | reads the sizing files for `make resistor-temp` and for the bias's replica device |
 
 `PDK_ROOT` must point at the folder that holds the `sky130A` kit. xschem needs a `.xschem` folder under your `HOME`, which the build makes if it is missing.
 
@@ -25,7 +25,7 @@ Run this to build every layout and netlist from source and run `signoff run` on 
 
     make
 
-Run this to run the unit tests and the ring-closure check first, and then the same sign-off:
+Run this to run the unit tests and the ring-closure check first, then the same sign-off, then the bias with its resistor's temperature coefficients (see Resistor temperature) and the device-stress check:
 
     make test
 
@@ -45,6 +45,9 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
 | `make hand-nmirror` | the operating points of `nmirror_4to1` and `nmirror_2to1` from their schematic netlists, for the comparison of their ratio spread with Pelgrom's law |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
+| `make hand-bias` | the bias's reference current at tt from its schematic netlist against the constant-gm formula, with its own resistor read as `resistor_dc` reads the samples |
+| `make bias-temperature` | `signoff run signoff/bias_temperature.toml`, the bias's rows with its resistor's temperature coefficients kept (see Resistor temperature) |
+| `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
 | `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
 
 ## Configurations
@@ -52,7 +55,11 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | Configuration | Judges |
 |---|---|
 | `signoff/library.toml` | the sample cells of every generator, their DRC, LVS and extraction, the library benches, and the faults that guard the library |
-| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`) |
+| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`) and the rows of its parts, so far the bias |
+| `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
+| `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
+
+The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include.
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 
@@ -130,7 +137,7 @@ Magic draws each via as its cut grown by the lower metal's enclosure (0.26 um fo
 
 ## Adding a cell
 
-A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic, in `schematic/CELL.sch` unless its family shares one, and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it.
+A cell has a layout script in `layout/cells/CELL.tcl`, an xschem schematic, in `schematic/CELL.sch` unless its family shares one, and its sizes in a file under `sizing/`. The schematic takes its sizes through `tcleval` attributes (for example `W="tcleval($lib(n1,w))"`), so the layout and the schematic read the same numbers. Add the cell to the cell list in the `Makefile` and to the configuration that judges it: `LIBRARY_CELLS` and `signoff/library.toml` for a sample of a generator, with its sizes in `sizing/library.tcl`, or `INTEGRATOR_CELLS` and `signoff/integrator.toml` for a part of the block, with its sizes in `sizing/integrator.tcl`.
 
 Some families of samples share one schematic, which takes the sizes of the cell's key from `sizing/library.tcl`, so a new size needs only a sizing entry and a layout script:
 
@@ -168,6 +175,8 @@ The faults in `tests/faults/` are deliberate test bugs. `signoff run` plants eac
 The kit's model of sky130_fd_pr__res_xhigh_po makes the body's resistance depend on its own voltage, so ngspice treats the body as a behavioural resistor and drops the tc1 and tc2 of its model card. Only the contact heads keep their temperature coefficients, and the resistance barely moves with temperature. The resistor figures at ss (125 C) and ff (-40 C) therefore hold the corners' sheet resistance but no temperature drift of the body.
 
 `make resistor-temp` shows the difference on `res_100k`. It runs `benches/resistor_temp.sp` on the schematic netlist in `build/restemp/`, with the kit's combined models at tt, and prints the resistance at -40 C, 27 C and 125 C on the kit's model (`kit_cold_kohm`, `kit_room_kohm`, `kit_hot_kohm`) and on a copy of the model's body and heads that carries tc1 and tc2 through ngspice's `temper` (`copy_cold_kohm` and so on). The target is not part of `make test`, and its figures are in the report Resistor figures.
+
+The bias's current follows its resistor, so its temperature figures from `signoff/integrator.toml` are wrong in the same way. `make bias-temperature` runs `bias_dc` through `benches/bias_temperature.py`, which replaces every res_xhigh_po of the extracted netlist with the copy in `benches/xhigh_po_tc.spice` and then runs the deck. The bias must meet its rows there as well, and the gap stands as the `tool:` row `part:bias:resistor_tc` in `signoff/pending`. The figures are in the report Bias figures.
 
 ## Repository layout
 
