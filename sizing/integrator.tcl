@@ -19,3 +19,53 @@ array set bias {
     rl        8.0
     rsegments 2
 }
+
+# Output branches of the bias, each copies times a core device of its kind,
+# so it carries copies times the reference current. A sourced branch (a
+# pfet, named p...) feeds an nfet of its user, a sunk branch (an nfet,
+# named n...) a pfet. ntop feeds the OTA's top mirror, ncas and pcas its
+# cascode-gate replicas, and the cmp branches the comparators.
+array set bias_branches {
+    ntop  3
+    ncas  2
+    pcas  2
+    pcmp1 1
+    pcmp2 1
+    ncmp1 1
+    ncmp2 1
+}
+
+# Folded-cascode OTA. The input pair is nfin fingers of win by lin per
+# device. The top pfet mirror has units of two stacks, each a source
+# finger of wp by lp and a cascode finger of wp by lpc: up units for each
+# output branch, one unit for the reference diode fed by ntop, and ut units
+# that feed the tail. The tail mirror and the sinks are nfet units of wn by
+# ln and wn by lnc: ut units in the tail's diode, ud in the tail, un in
+# each sink. Each cascode gate comes from two fingers of its cascode in
+# a diode over a res_xhigh_po of rw width: rps segments of rpl for the
+# pfet side, rns of rnl for the nfet side. The CMFB has one MIM unit of
+# cunit a side for sensing and one for refresh, switched by transmission
+# gates of swn and swp.
+array set ota {
+    win   2.0
+    lin   1.0
+    nfin  4
+    wp    4.0
+    lp    1.0
+    lpc   0.3
+    up    6
+    ut    2
+    wn    2.0
+    ln    2.0
+    lnc   0.5
+    ud    4
+    un    4
+    rw    0.35
+    rpl   9.25
+    rps   3
+    rnl   8.65
+    rns   4
+    cunit 3.4
+    swn   0.42
+    swp   0.84
+}
