@@ -400,8 +400,9 @@ proc leyden::plan_taps {rows bands ox oy width top} {
 # single strap gets one only if it is in always, for the caller to extend
 # and reach from elsewhere), and return the rows (each with its bbox in grid
 # steps), the spines (net -> box in grid steps), the bbox, a met2 pin on
-# the first strap of each net from the top row down, each row's diffusion
-# and dummy finger centres, and the tap strips (boxes), all in um. Spines are on met3, or on met1
+# the first strap of each net from the top row down, every strap (net ->
+# boxes, top row first), each row's diffusion and dummy finger centres,
+# and the tap strips (boxes), all in um. Spines are on met3, or on met1
 # to leave met3 free over the rows; clear is extra room in grid steps
 # between the rows and the first spine, such as for a guard ring.
 proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
@@ -551,7 +552,20 @@ proc leyden::draw_rows {rows origin nets {always {}} {layer m3} {clear 0}} {
     foreach row $drawn {
         lappend strips {*}[lmap box [dict get $row strips] {box_um $box}]
     }
-    return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies spines $spines \
+
+    # Every strap as drawn, run out over the spines where there are any
+    set straps [dict create]
+    foreach row $drawn {
+        dict for {net boxes} [dict get $row straps] {
+            foreach box $boxes {
+                if {[llength $rows] > 1} {
+                    lset box 2 $end
+                }
+                dict lappend straps $net [box_um $box]
+            }
+        }
+    }
+    return [dict create rows $drawn pins $pins diffs $diffs dummies $dummies spines $spines straps $straps \
         strips $strips bbox [list [um $ox] [um $oy] [um $right] [um $top]]]
 }
 

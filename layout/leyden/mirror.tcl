@@ -15,10 +15,13 @@ proc leyden::nmos_mirror {args} {
 # -lc), made of units of two stacks sharing their drain:
 # S | G | M | GC | D | GC | M | G | S. Above each row run the met2 straps
 # of every branch's drain and of GC, below it those of every middle node
-# M, of G and of S. A pfet mirror sits in an n-tap ring in its nwell, an
-# nfet mirror in a p-tap ring in the substrate. Returns a dict: bbox,
-# pins, order (the rows, top first), units (unit centres of each branch),
-# diffs, dummies and strips (tap strip boxes), in um.
+# M, of G and of S. The drain of the branch named by -diode joins the G
+# strap instead of a strap of its own, which makes that branch the
+# mirror's input diode. A pfet mirror sits in an n-tap ring in its nwell,
+# an nfet mirror in a p-tap ring in the substrate. Returns a dict: bbox,
+# pins, straps (net -> met2 boxes, top row first), order (the rows, top
+# first), units (unit centres of each branch), diffs, dummies and strips
+# (tap strip boxes), in um.
 proc leyden::mirror {caller type arguments} {
     set spec [dict create \
         w        [list um {} [device $type w]] \
@@ -26,17 +29,21 @@ proc leyden::mirror {caller type arguments} {
         lc       [list um 0.15 [device $type l]] \
         branches {caps {} {}} \
         pattern  {rows {} {}} \
+        diode    {name - {}} \
         origin   {point {0 0} {}} \
     ]
     set options [parse_options $caller $spec $arguments]
     dict with options {}
-    set letters [check_centroid $caller $branches $pattern branch]
     set names [dict keys $branches]
+    if {$diode ne "-" && $diode ni $names} {
+        error "$caller: option -diode: '$diode' names no branch (accepted: [join $names {, }], or - for none)"
+    }
+    set letters [check_centroid $caller $branches $pattern branch]
 
     set W [steps $w]
     set L [steps $l]
     set LC [steps $lc]
-    set drains [lmap name $names {string cat D_ $name}]
+    set drains [lmap name $names {expr {$name eq $diode ? [continue] : "D_$name"}}]
     set middles [lmap name $names {string cat M_ $name}]
     set rows {}
     foreach text $pattern {
@@ -44,7 +51,8 @@ proc leyden::mirror {caller type arguments} {
         set fingers [list [list dummy $L]]
         foreach letter [split $text ""] {
             set name [lindex $names [lsearch $letters $letter]]
-            lappend columns M_$name D_$name M_$name S
+            set drain [expr {$name eq $diode ? "G" : "D_$name"}]
+            lappend columns M_$name $drain M_$name S
             lappend fingers [list bottom $L] [list top $LC] [list top $LC] [list bottom $L]
         }
         lappend columns S
@@ -65,6 +73,6 @@ proc leyden::mirror {caller type arguments} {
 
     set pins [dict get $drawn pins]
     dict set pins B [dict get $ring pins B]
-    return [dict create bbox [dict get $ring bbox] pins $pins order $pattern units $units \
+    return [dict create bbox [dict get $ring bbox] pins $pins straps [dict get $drawn straps] order $pattern units $units \
         diffs [dict get $drawn diffs] dummies [dict get $drawn dummies] strips [dict get $drawn strips]]
 }

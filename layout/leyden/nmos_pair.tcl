@@ -4,8 +4,9 @@
 # rows of units, each an even number of fingers around its drains, in a
 # p-tap ring. Above each row run the met2 straps of DA, GA and S, below it
 # those of DB, GB and S, joined across rows by met3 spines. Returns a dict:
-# bbox, pins, order (each row's units, top row first), fingers (finger
-# centres of A and B), diffs, dummies and strips (tap strip boxes), in um.
+# bbox, pins, straps (net -> met2 boxes, top row first), order (each row's
+# units, top row first), fingers (finger centres of A and B), diffs,
+# dummies and strips (tap strip boxes), in um.
 proc leyden::nmos_pair {args} {
     set spec [dict create \
         w       [list um {} [device nfet w]] \
@@ -49,7 +50,7 @@ proc leyden::nmos_pair {args} {
 
     set pins [dict get $drawn pins]
     dict set pins B [dict get $ring pins B]
-    return [dict create bbox [dict get $ring bbox] pins $pins order $pattern fingers $centres \
+    return [dict create bbox [dict get $ring bbox] pins $pins straps [dict get $drawn straps] order $pattern fingers $centres \
         diffs [dict get $drawn diffs] dummies [dict get $drawn dummies] strips [dict get $drawn strips]]
 }
 

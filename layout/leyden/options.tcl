@@ -2,7 +2,7 @@
 
 # Parse "-name value" pairs against a spec of {name {kind default range}}.
 # kind is um, choice (one of the listed lengths in um), int, enum, point,
-# box or end (a point or a box); a default of {} makes the option
+# box, end (a point or a box) or name; a default of {} makes the option
 # required. Every value is checked before the caller draws anything.
 proc leyden::parse_options {caller spec arguments} {
     set accepted [lmap name [dict keys $spec] {string cat - $name}]
@@ -50,6 +50,7 @@ proc leyden::describe {entry} {
         point { return "x y in um on the $grid_um um grid" }
         caps  { return "name and unit count pairs for two or more capacitors, names of letters, digits and _, counts from 1 to 1000" }
         rows  { return "one or more rows of capacitor letters, top row first" }
+        name  { return "a name of letters, digits and _, or - for none" }
         box   { return "x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
         end   { return "a point x y or a box x0 y0 x1 y1 in um on the $grid_um um grid, with x1 > x0 and y1 > y0" }
     }
@@ -101,6 +102,12 @@ proc leyden::check_value {caller name entry value} {
                 if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cap] || ![string is integer -strict $units] || $units < 1 || $units > 1000} {
                     error "$caller: option -$name: '$cap $units' is not accepted ($accepted)"
                 }
+            }
+            return $value
+        }
+        name {
+            if {$value ne "-" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                error "$caller: option -$name: '$value' is not accepted ($accepted)"
             }
             return $value
         }

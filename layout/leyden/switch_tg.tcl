@@ -5,7 +5,8 @@
 # sit in an n-tap ring tied to vdd, the nfets in a p-tap ring tied to vss,
 # and the rows are joined by met3 spines on their right.
 #
-# Returns a dict: bbox, pins A, Z, CK, vdd and vss on met2, and strips.
+# Returns a dict: bbox, pins A, Z, CK, vdd and vss on met2, straps (net ->
+# met2 boxes, top row first) and strips.
 proc leyden::switch_tg {args} {
     set spec [dict create \
         wn     [list um 1.0 [device nfet w]] \
@@ -48,7 +49,7 @@ proc leyden::switch_tg {args} {
     foreach net {A Z CK vdd vss} {
         dict set pins $net [dict get $drawn pins $net]
     }
-    return [dict create bbox $bbox pins $pins strips [dict get $drawn strips]]
+    return [dict create bbox $bbox pins $pins straps [dict get $drawn straps] strips [dict get $drawn strips]]
 }
 
 # Row of a switch device: nf fingers between columns alternating from a

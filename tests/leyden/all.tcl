@@ -46,7 +46,7 @@ proc leyden_test::refused {cell call} {
     return [list $failed $drawn $message]
 }
 
-foreach file {mos.test guard_ring.test mim_array.test nmos_pair.test pmos_mirror.test nmos_mirror.test switches.test latchup.test resistor.test compose.test} {
+foreach file {mos.test guard_ring.test mim_array.test mim_plain.test nmos_pair.test pmos_mirror.test nmos_mirror.test straps.test switches.test latchup.test resistor.test compose.test} {
     puts "tcltest: $file"
     source [file join tests leyden $file]
 }

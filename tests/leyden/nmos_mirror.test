@@ -5,7 +5,7 @@ namespace eval leyden_test {
 
     # Option errors
     foreach {id call pattern} {
-        unknown     {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -type nfet}  {nmos_mirror: unknown option '-type' (accepted: -w -l -lc -branches -pattern -origin)}
+        unknown     {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -type nfet}  {nmos_mirror: unknown option '-type' (accepted: -w -l -lc -branches -pattern -diode -origin)}
         no_value    {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern}             {nmos_mirror: option -pattern needs a value*}
         required    {leyden::nmos_mirror -branches {r 1 o 2} -pattern BAB}              {nmos_mirror: option -w is required (0.42 to 100 um*}
         w_narrow    {leyden::nmos_mirror -w 0.415 -branches {r 1 o 2} -pattern BAB}    {nmos_mirror: option -w: 0.415 is outside the accepted range (0.42 to 100 um*}
@@ -17,6 +17,9 @@ namespace eval leyden_test {
         centroid_2d {leyden::nmos_mirror -w 1 -branches {r 2 o 4} -pattern {BAB BBA}}   {nmos_mirror: option -pattern: branch r (A) is not common-centroid*}
         letter      {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BCB}         {nmos_mirror: option -pattern: 'C' in row 1 names no branch (accepted: A, B for r, o)}
         ragged      {leyden::nmos_mirror -w 1 -branches {r 2 o 4} -pattern {BAB BABB}}  {nmos_mirror: option -pattern: row 2 'BABB' has 4 units, the first row 3}
+        diode       {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -diode x} {nmos_mirror: option -diode: 'x' names no branch (accepted: r, o, or - for none)}
+        diode_name  {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -diode 2r} {nmos_mirror: option -diode: '2r' is not accepted (a name of letters, digits and _, or - for none)}
+        diode_empty {leyden::nmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -diode {}} {nmos_mirror: option -diode: '' is not accepted (a name of letters, digits and _, or - for none)}
     } {
         test nmirror-option-$id "nmos_mirror refuses $id" -body {
             refused nmirror_$id $call
@@ -116,6 +119,38 @@ namespace eval leyden_test {
         snap internal
         set mode
     } -result lambda
+
+    # A diode branch's drains join the G strap: a via1 on it at every
+    # unit of that branch and at no other, and no drain strap of its own;
+    # the other branches keep theirs
+    foreach {id diode pattern} {
+        ref  ref {BAB BAB}
+        out  out {BAB BAB}
+        none -   {BAB BAB}
+    } {
+        test nmirror-diode-$id "nmos_mirror -diode $diode" -body {
+            fresh nmirror_diode_$id
+            set drawn [leyden::nmos_mirror -w 1 -branches {ref 2 out 4} -pattern $pattern -diode $diode]
+            set found {}
+            dict for {branch points} [dict get $drawn units] {
+                set joined 0
+                foreach point $points {
+                    lassign $point x y
+                    set below [lmap strap [dict get $drawn straps G] {expr {[lindex $strap 3] < $y ? $strap : [continue]}}]
+                    lassign [lindex [lsort -real -index 3 $below] end] - y0 - y1
+                    if {"via1" in [layers_at [expr {$x - 0.05}] $y0 [expr {$x + 0.05}] $y1]} {
+                        incr joined
+                    }
+                }
+                lappend found $branch $joined [dict exists $drawn pins D_$branch] [dict exists $drawn straps D_$branch]
+            }
+            set found
+        } -result [dict get {
+            ref  {ref 2 0 0 out 0 1 1}
+            out  {ref 0 1 1 out 4 0 0}
+            none {ref 0 1 1 out 0 1 1}
+        } $id]
+    }
 
     # The pfet mirror drawn by the same code keeps its n-tap ring and nwell
     test nmirror-pfet-ring "pmos_mirror still sits in an n-tap ring in its nwell" -body {

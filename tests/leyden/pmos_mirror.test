@@ -5,7 +5,7 @@ namespace eval leyden_test {
 
     # Option errors
     foreach {id call pattern} {
-        unknown   {leyden::pmos_mirror -w 1 -branches {r 1 o 1} -pattern AB -ratio 2}     {*unknown option '-ratio'*accepted: -w -l -lc -branches -pattern -origin*}
+        unknown   {leyden::pmos_mirror -w 1 -branches {r 1 o 1} -pattern AB -ratio 2}     {*unknown option '-ratio'*accepted: -w -l -lc -branches -pattern -diode -origin*}
         no_value  {leyden::pmos_mirror -w 1 -branches {r 1 o 1} -pattern}                 {*option -pattern needs a value*}
         required  {leyden::pmos_mirror -w 1 -pattern AB}                                  {*option -branches is required*}
         lc_short  {leyden::pmos_mirror -w 1 -lc 0.1 -branches {r 1 o 1} -pattern AB}     {*option -lc: 0.1 is outside the accepted range (0.15 to 100 um*}
@@ -13,6 +13,7 @@ namespace eval leyden_test {
         counts    {leyden::pmos_mirror -w 1 -branches {r 3 o 4} -pattern BAAAB}           {*option -pattern: branch o (B) has 2 units in the pattern and 4 asked for*}
         centroid  {leyden::pmos_mirror -w 1 -branches {r 3 o 4} -pattern AAABBBB}         {*option -pattern: branch r (A) is not common-centroid*}
         letter    {leyden::pmos_mirror -w 1 -branches {r 1 o 1} -pattern AC}              {*option -pattern: 'C' in row 1 names no branch (accepted: A, B for r, o)*}
+        diode     {leyden::pmos_mirror -w 1 -branches {r 1 o 2} -pattern BAB -diode R}    {*option -diode: 'R' names no branch (accepted: r, o, or - for none)*}
     } {
         test mirror-option-$id "pmos_mirror refuses $id" -body {
             refused mirror_$id $call
@@ -63,6 +64,13 @@ namespace eval leyden_test {
         }
         set found
     } -result {1 1}
+
+    # The OTA's top mirror takes its diode in a branch of its own
+    test mirror-diode "pmos_mirror -diode leaves that branch without a drain strap" -body {
+        fresh mirror_diode
+        set drawn [leyden::pmos_mirror -w 1 -branches {a 2 b 2 r 1} -pattern ABCBA -diode r]
+        lsort [dict keys [dict get $drawn straps]]
+    } -result {D_a D_b G GC M_a M_b M_r S}
 
     test mirror-well "the mirror sits in an nwell" -body {
         variable mirror

@@ -74,29 +74,32 @@ The generators form the Tcl package `leyden` in `layout/leyden/`. Load it in a M
     set ring [leyden::guard_ring -kind p -box [dict get $device bbox]]
     leyden::cell_end my_cell
 
-Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a box for each pin). The pins of `mos`, `guard_ring` and `resistor` are on met1, those of the other generators on met2, and the dummy pin of `mim_array` on met3. An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
+Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins`, a box for each pin). The pins of `mos`, `guard_ring` and `resistor` are on met1, those of the other generators on met2, the dummy pin of `mim_array` on met3, and the plates of `mim_plain` on met3 (B) and met4 (T). An unknown option, a missing value, a value off the grid or outside the kit's range stops the call with an error that names the option and the accepted range, and nothing is drawn.
 
 | Generator | Options | Draws |
 |---|---|---|
 | `mos` | `-type nfet\|pfet`, `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 100), `-origin {x y}` | one nfet_01v8 or pfet_01v8 with shared diffusion, the source strap below the diffusion, the drain strap above it and the gate contact row on top, with tap strips where it needs them; a pfet gets its own nwell |
 | `guard_ring` | `-kind p\|n`, `-box {x0 y0 x1 y1}`, `-space` (tap to box, 0.27 to 4.88), `-width` (0.23 to 10) | a closed p-tap ring in the substrate or n-tap ring in an nwell, contacted on all four sides and strapped on li1 and met1 |
 | `nmos_pair` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (fingers of each device, 2 to 200), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
-| `pmos_mirror` | `-w` (per finger, 0.42 to 100), `-l` (source devices, 0.15 to 100), `-lc` (cascodes, 0.15 to 100), `-branches {name units ...}`, `-pattern {row ...}`, `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
+| `pmos_mirror` | `-w` (per finger, 0.42 to 100), `-l` (source devices, 0.15 to 100), `-lc` (cascodes, 0.15 to 100), `-branches {name units ...}`, `-pattern {row ...}`, `-diode` (a branch name, default `-` for none), `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
 | `nmos_mirror` | the options of `pmos_mirror` | the same mirror of nfet_01v8 devices in a p-tap ring in the substrate |
 | `switch_tg` | `-wn`, `-wp` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 50), `-wni`, `-wpi` (the inverter, 0.42 to 100), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
 | `switch_boot` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (the switch, 1 to 50), `-cunits` (C3 units, 1 to 64), `-cunit` (their side, 2 to 30), `-cplace over\|beside`, `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT after Abo and Gray, driven by CK alone, with the bootstrap capacitor C3 as one block of MIM units over the devices (`over`, the default) or right of them (`beside`) |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
+| `mim_plain` | `-units` (1 to 64, default 1), `-unit` (2 to 30, default 3.4), `-columns` (1 to the units, default 1), `-origin {x y}` | cap_mim_m3_1 units of one capacitor that needs no matching, at the least capm spacing on one met3 bottom plate under one met4 sheet, without dummies |
 | `resistor` | `-w` (one of 0.35, 0.69, 1.41, 2.85, 5.73), `-l` (per segment, 0.51 to 100), `-segments` (1 to 50), `-origin {x y}` | sky130_fd_pr__res_xhigh_po segments in series, with a dummy segment at each end, in a p-tap ring |
 
 Widths, spacings and enclosures come from the rules table in `layout/leyden/rules.tcl`, which is keyed by the kit's rule names.
 
 Every diffusion must lie within 15 um of a tap contact (rules LU.2 and LU.3). The generators keep 14.5 um (`leyden::tap_reach`). A ring keeps its contacts within 5 um of its box (`leyden::ring_reach`): `guard_ring` puts them in the middle of a narrow ring and 0.12 um from the inner edge of a wide one, and refuses a `-space` above 4.88 um. Where the ring round a device cannot reach the middle of its diffusion, the generator breaks the diffusion at a source or drain column and draws a contacted tap strip of the body's kind there, spanning the diffusion's height. The column is then drawn on each side of the strip. `mos` counts on a ring at up to `ring_reach` from its box, and the row generators on their own rings. In `nmos_pair` and the mirror generators the strips are mirrored about each row's middle, so every device keeps its centroid. A strip is joined to the ring through the well or substrate it shares with it, and each generator returns its strips (`strips`). A device that the ring reaches, as every sample but `mos_p58` and `pair_long` is, gets no strip.
 
-In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
+In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. The drains of the mirror branch named by `-diode` run to the G strap instead of a strap of their own, so that branch is the mirror's input diode and the row has one strap fewer. `nmos_pair`, the mirror generators and `switch_tg` also return every strap (`straps`, the met2 boxes of each net, top row first), so that a composed cell can land a via anywhere along one and not only on the pin at its left end. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
 In `switch_boot`, C3 needs no matching, so its units sit at the least capm spacing on one met3 bottom plate under one met4 sheet, with no dummies. The rows are joined by met1 spines right of their rings, which leaves met3 free over the devices for C3. The generator takes the column count of the block that gives the least bounding box, and returns the device area (`devices`, rows, rings and spines), the units' box (`cap`) and the area of C3 over the devices in um2 (`overlap`). The charging device M3 is a pfet gated by the switch's gate, so the switch needs no clock doubler. The helper devices' sizes are in `layout/leyden/switch_boot_sizes.tcl`, which the generator and the schematic both read.
+
+`mim_plain` draws the same kind of block on its own, with its origin at the plate's lower left corner, and returns the plate (`bbox` and pin B), the sheet (pin T) and the units' box (`cap`). It draws nothing else, so the caller keeps unrelated met3 1.34 um from the capm (capm.11, see the rules table), lands no via2 within capm.8 of it, and joins the plates from outside: on met4 from the sheet, and on met3 from the plate or through a via2 beside the capm, whose met3 pad then merges with the plate.
 
 In `resistor`, `-l` is the length that the kit models and measures, between the inner edges of the two contact slots of a segment. The drawn body (Magic's `xpres`) is 0.16 um shorter, and each contact head (`xpc`) is 2.16 um long, one 2 um slot with its border. The kit's least length is 0.5 um, but it leaves a body of 0.34 um, which Magic's uhrpoly width rule (P+ poly.1a, 0.35 um) refuses, so the generator takes 0.51 um and more. The segments stand side by side, 0.48 um apart (poly.9), and li1 joins their heads at the top and the bottom in turn. Pin A is the first segment's bottom head and pin B the last segment's free head, each a met1 pad over the head. The dummy segment at each end has both heads tied to the ring on li1. The ring lies 0.48 um from every head and body, and its pin is `sub`, which is also the resistor's body terminal. The generator returns the body of each segment in series order (`segments`), those of the dummies (`dummies`) and the box of the heads and bodies (`array`).
 
