@@ -55,7 +55,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | Configuration | Judges |
 |---|---|
 | `signoff/library.toml` | the sample cells of every generator, their DRC, LVS and extraction, the library benches, and the faults that guard the library |
-| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`) and the rows of its parts, so far the bias |
+| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias and the OTA), and the rows of the bias |
 | `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 
