@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -107,6 +107,10 @@ signoff: layouts netlists
 # The bias with its resistor's temperature coefficients, which ngspice
 # drops from the kit's model (design review N3), at the corners and the
 # crossings of its own configuration
+# Outside CI: R(V) of the OTA candidates' output stacks with ideal bias
+ota-stacks:
+	@$(PYTHON) benches/study/ota_stacks.py --folder build/ota_stacks
+
 # Outside CI: the bias with the kit's resistor model at the crossings
 bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
 	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
