@@ -29,7 +29,7 @@ test: unit check-rings signoff bias-temperature check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 
 # Layout: Magic writes build/mag/CELL.mag and build/gds/CELL.gds
 build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) $(wildcard sizing/*.tcl)
@@ -81,6 +81,11 @@ build/netlist/bias_replica.spice: sizing/integrator.tcl
 	@mkdir -p build/netlist
 	@echo 'source sizing/integrator.tcl; puts "* Replica of MN1, written from sizing/integrator.tcl\n.subckt bias_replica d g s b\nXM d g s b sky130_fd_pr__nfet_01v8 L=$$bias(ln) W=$$bias(wn) nf=1 m=$$bias(fingers)\n.ends"' | tclsh > $@
 
+# The copies of each bias branch, which bias_dc reads as vectors
+build/netlist/bias_branches.spice: sizing/integrator.tcl
+	@mkdir -p build/netlist
+	@echo 'source sizing/integrator.tcl; puts "* Copies of each bias branch, written from sizing/integrator.tcl"; foreach name [lsort [array names bias_branches]] {puts ".csparam copies_$$name = $$bias_branches($$name)"}' | tclsh > $@
+
 # Unit tests
 unit: layouts
 	@mkdir -p build
@@ -108,11 +113,11 @@ signoff: layouts netlists
 # drops from the kit's model (design review N3), at the corners and the
 # crossings of its own configuration
 # Outside CI: the bias with the kit's resistor model at the crossings
-bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_crossings.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
-bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_temperature.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_temperature.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 

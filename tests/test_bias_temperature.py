@@ -12,7 +12,7 @@ from bias_temperature import BenchError, corrected, deck, figures  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "bias_temperature.py")
 NETLIST = """* extracted bias
-.subckt bias vdd vss
+.subckt bias vdd vss vstart ntop ncas pcas pcmp1 pcmp2 ncmp1 ncmp2
 X1 a rs vss sky130_fd_pr__res_xhigh_po_0p35 l=8
 X2 a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8
 X3 b b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=2
@@ -43,6 +43,7 @@ class BiasTemperatureTest(unittest.TestCase):
         self.assertEqual(lines[1], ".include /header.spice")
         self.assertIn(".include cells.spice", lines)
         self.assertIn(f".include {os.path.join(ROOT, 'benches', 'xhigh_po_tc.spice')}", lines)
+        self.assertIn(f".include {os.path.join(ROOT, 'build', 'netlist', 'bias_branches.spice')}", lines)
         self.assertNotIn("$ROOT", text)
 
     def test_figures_are_read_and_garbled_ones_fail(self):

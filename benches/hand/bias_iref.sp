@@ -6,24 +6,23 @@
 * gm^2 / (2 Id), and R is the bias's own resistor read as resistor_dc
 * reads its samples, 0.1 V from A to B with B and the substrate at
 * ground. R in the circuit, the voltage on RS over the current of MN2,
-* is printed beside it.
+* is printed beside it, and so are MN1's gate voltage NG and its excess
+* over the threshold, the start-up node SU and the current of the injector
+* MS3 once the reference runs.
 .include models.spice
 .include bias.spice
 .include bias_resistor.spice
 .param vdd=1.8
 
 Vsup sup 0 {vdd}
-Xbias sup 0 sup p1 p2 p3 p4 p5 n1 n2 n3 n4 n5 bias
-Vp1 p1 0 0.6
-Vp2 p2 0 0.6
-Vp3 p3 0 0.6
-Vp4 p4 0 0.6
-Vp5 p5 0 0.6
-Vn1 n1 0 1.05
-Vn2 n2 0 1.05
-Vn3 n3 0 1.05
-Vn4 n4 0 1.05
-Vn5 n5 0 1.05
+Xbias sup 0 sup ntop ncas pcas pcmp1 pcmp2 ncmp1 ncmp2 bias
+Vpcas pcas 0 0.6
+Vpcmp1 pcmp1 0 0.6
+Vpcmp2 pcmp2 0 0.6
+Vntop ntop 0 1.05
+Vncas ncas 0 1.05
+Vncmp1 ncmp1 0 1.05
+Vncmp2 ncmp2 0 1.05
 Vr ra 0 0.1
 Xr ra 0 0 bias_resistor
 
@@ -49,5 +48,13 @@ echo "r_circuit_kohm = $&r_circuit_kohm"
 echo "iref_hand_ua = $&hand_ua"
 echo "iref_sim_ua = $&sim_ua"
 echo "sim_over_hand = $&ratio"
+let ng_v = v(xbias.ng)
+let overdrive_mv = (@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vgs] - @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vth]) * 1e3
+let su_mv = v(xbias.su) * 1e3
+let ms3_fa = @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] * 1e15
+echo "ng_v = $&ng_v"
+echo "overdrive_mv = $&overdrive_mv"
+echo "su_mv = $&su_mv"
+echo "ms3_fa = $&ms3_fa"
 .endc
 .end

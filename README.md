@@ -13,7 +13,7 @@ Leyden cells is a SKY130 layout library written as Magic Tcl generators. It is p
 | KLayout and its Python module (`klayout`) | runs the ring-closure check and the kit's DRC deck inside `signoff` |
 | `signoff` | the project's sign-off, which judges DRC, LVS, extraction and the specification |
 | GNU make, patch, Python 3 | drive the build and the tests |
-| Tcl (`tclsh`) | reads the sizing files for `make resistor-temp` and for the bias's replica device |
+| Tcl (`tclsh`) | reads the sizing files for `make resistor-temp` and for the bias's replica device and branch copies |
 
 `PDK_ROOT` must point at the folder that holds the `sky130A` kit. xschem needs a `.xschem` folder under your `HOME`, which the build makes if it is missing.
 
@@ -45,7 +45,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make hand-mirror` | the operating point of `mirror_4to3` from its schematic netlist, for the hand comparison of its output resistance |
 | `make hand-nmirror` | the operating points of `nmirror_4to1` and `nmirror_2to1` from their schematic netlists, for the comparison of their ratio spread with Pelgrom's law |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
-| `make hand-bias` | the bias's reference current at tt from its schematic netlist against the constant-gm formula, with its own resistor read as `resistor_dc` reads the samples |
+| `make hand-bias` | the bias's reference current at tt from its schematic netlist against the constant-gm formula, with its own resistor read as `resistor_dc` reads the samples, and the operating point of MN1 and of the start-up |
 | `make bias-temperature` | `signoff run signoff/bias_temperature.toml`, the bias's rows with its resistor's temperature coefficients kept (see Resistor temperature) |
 | `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
 | `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
@@ -60,6 +60,16 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 
 The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include.
+
+The bias's output branches and the copies of a core device that each one takes are the array `bias_branches` in `sizing/integrator.tcl`. The layout script packs its rows from that array, the schematic takes every multiplicity from it, and `bias_dc` reads the copies from `build/netlist/bias_branches.spice`, which the build writes from it. A branch named `p...` is sourced by a pfet and one named `n...` sunk by an nfet, and a branch of k copies carries k times the reference current. The bias's pins are in this order:
+
+| Pins | Meaning |
+|---|---|
+| `vdd`, `vss` | supply |
+| `vstart` | supply of the start-up pull-up, apart from the core |
+| `ntop`, `ncas`, `pcas`, `pcmp1`, `pcmp2`, `ncmp1`, `ncmp2` | the branches, in the order of `bias_branches` |
+
+A new branch needs its entry in `bias_branches`, an instance and a pin in `schematic/bias.sch`, a load in `benches/bias_dc.sp` and a row in `signoff/bias.rows.toml`.
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 
