@@ -1,10 +1,10 @@
 # Integrator block sizes
 
-# Constant-gm bias. Every nfet of the core, of the start-up detector XS2
+# Constant-gm bias. Every nfet of the core, of the start-up detector MS2
 # and of the sunk branches is fingers fingers of wn by ln, MN2 has k times
-# as many, and the start-up injector XS3 is one such finger. Every pfet of
+# as many, and the start-up injector MS3 is one such finger. Every pfet of
 # the core and of the sourced branches is fingers fingers of wp by lp. The
-# start-up pull-up XS1 is one finger of ws by ls. The resistor is
+# start-up pull-up MS1 is one finger of ws by ls. The resistor is
 # rsegments segments of rl by rw of res_xhigh_po in series.
 array set bias {
     wn        0.63
