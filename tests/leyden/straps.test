@@ -11,6 +11,7 @@ namespace eval leyden_test {
         nmirror   {leyden::nmos_mirror -w 1 -branches {ref 2 out 4} -pattern {BAB BAB}}           {D_out 2 D_ref 2 G 2 GC 2 M_out 2 M_ref 2 S 2}
         pmirror   {leyden::pmos_mirror -w 1 -branches {ref 3 out 4} -pattern BABABAB}             {D_out 1 D_ref 1 G 1 GC 1 M_out 1 M_ref 1 S 1}
         tg        {leyden::switch_tg -wn 1 -wp 2}                                                 {A 2 CK 3 CKB 3 Z 2 vdd 1 vss 1}
+        tg_bank   {leyden::switch_tg -count 3 -nf 2}                                             {A1 2 A2 2 A3 2 CK 2 CKB 2 Z1 2 Z2 2 Z3 2 vdd 1 vss 1}
     } {
         test straps-$id "$id returns its straps on met2 with the pins at their left ends" -body {
             fresh straps_$id

@@ -83,7 +83,7 @@ Each generator returns a dict with its bounding box (`bbox`) and its pins (`pins
 | `nmos_pair` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (fingers of each device, 2 to 200), `-pattern {row ...}` of A and B, `-origin {x y}` | two nfet_01v8 devices with a shared source, interdigitated in rows, with a dummy finger at both ends of each row, in a p-tap ring |
 | `pmos_mirror` | `-w` (per finger, 0.42 to 100), `-l` (source devices, 0.15 to 100), `-lc` (cascodes, 0.15 to 100), `-branches {name units ...}`, `-pattern {row ...}`, `-diode` (a branch name, default `-` for none), `-origin {x y}` | pfet_01v8 cascode mirror branches made of unit cells in a common-centroid pattern, with dummies, in an n-tap ring in its nwell |
 | `nmos_mirror` | the options of `pmos_mirror` | the same mirror of nfet_01v8 devices in a p-tap ring in the substrate |
-| `switch_tg` | `-wn`, `-wp` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 50), `-wni`, `-wpi` (the inverter, 0.42 to 100), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring |
+| `switch_tg` | `-wn`, `-wp` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (1 to 50), `-wni`, `-wpi` (the inverter, 0.42 to 100), `-count` (1 to 8, default 1), `-origin {x y}` | a transmission gate between A and Z driven by CK, with the inverter that makes the pfet's gate, in a p-tap and an n-tap ring; with a `-count` above 1, a bank of that many gates between A1 to An and Z1 to Zn, all driven by CK through one inverter, in one p-tap and one n-tap ring |
 | `switch_boot` | `-w` (per finger, 0.42 to 100), `-l` (0.15 to 100), `-nf` (the switch, 1 to 50), `-cunits` (C3 units, 1 to 64), `-cunit` (their side, 2 to 30), `-cplace over\|beside`, `-origin {x y}` | a bootstrapped nfet sampling switch from IN to OUT after Abo and Gray, driven by CK alone, with the bootstrap capacitor C3 as one block of MIM units over the devices (`over`, the default) or right of them (`beside`) |
 | `mim_array` | `-caps {name count ...}`, `-pattern {row ...}`, `-unit` (2 to 30, default 3.4), `-origin {x y}` | cap_mim_m3_1 units of two or more capacitors in a common-centroid pattern inside a ring of dummy units, with equal top-plate and bottom-plate wiring for every capacitor |
 | `mim_plain` | `-units` (1 to 64, default 1), `-unit` (2 to 30, default 3.4), `-columns` (1 to the units, default 1), `-origin {x y}` | cap_mim_m3_1 units of one capacitor that needs no matching, at the least capm spacing on one met3 bottom plate under one met4 sheet, without dummies |
@@ -96,6 +96,8 @@ Every diffusion must lie within 15 um of a tap contact (rules LU.2 and LU.3). Th
 In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. The drains of the mirror branch named by `-diode` run to the G strap instead of a strap of their own, so that branch is the mirror's input diode and the row has one strap fewer. `nmos_pair`, the mirror generators and `switch_tg` also return every strap (`straps`, the met2 boxes of each net, top row first), so that a composed cell can land a via anywhere along one and not only on the pin at its left end. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
+
+In `switch_tg`, a single gate (`-count 1`) is drawn as four rows with each net joined by a met3 spine right of them. From the top they hold the switch pfet, the inverter's pfet, the inverter's nfet and the switch nfet. A bank is one pfet row in an n-tap ring over one nfet row in a p-tap ring. The inverter stands at the left of both rows with the spines of CK and CKB beside it, and each gate follows as a column of its two devices with the spines of its A and Z on its right. CK runs along the nfet row and CKB along the pfet row on one strap each, so a gate adds only its column to the width and nothing to the height. The spines of the last gate stand over the right side of the rings. The bank draws no tap strips, so the widest device of each row may be 25.28 um, which keeps the middle of its diffusion within `tap_reach` of the rings, and a wider `-wn`, `-wp`, `-wni` or `-wpi` is refused with a `-count` above 1. Besides its straps, `switch_tg` returns its spines (`spines`, the met3 box of each net) and its rings (`rings`, the box of the n-tap ring with its nwell and of the p-tap ring), so that a composed cell can land a via on a spine, join neighbouring wells, or link rings. Gates that share a net in a bank are not joined inside it, and neighbouring gates can be joined on met2 across the gap between their straps.
 
 In `switch_boot`, C3 needs no matching, so its units sit at the least capm spacing on one met3 bottom plate under one met4 sheet, with no dummies. The rows are joined by met1 spines right of their rings, which leaves met3 free over the devices for C3. The generator takes the column count of the block that gives the least bounding box, and returns the device area (`devices`, rows, rings and spines), the units' box (`cap`) and the area of C3 over the devices in um2 (`overlap`). The charging device M3 is a pfet gated by the switch's gate, so the switch needs no clock doubler. The helper devices' sizes are in `layout/leyden/switch_boot_sizes.tcl`, which the generator and the schematic both read.
 
