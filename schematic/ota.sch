@@ -343,33 +343,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 170 970 0 0 {name=l111 lab=crpt}
-C {devices/lab_pin.sym} 130 1000 0 0 {name=l112 lab=Sp0b}
+C {devices/lab_pin.sym} 130 1000 0 0 {name=l112 lab=phi1b}
 C {devices/lab_pin.sym} 170 1030 0 0 {name=l113 lab=vocm}
 C {devices/lab_pin.sym} 170 1000 0 0 {name=l114 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Sp0NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l115 lab=Sp0b}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l116 lab=phi1}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 150 1100 0 0 {name=Sp0PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 170 1070 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 130 1100 0 0 {name=l120 lab=phi1}
-C {devices/lab_pin.sym} 170 1130 0 0 {name=l121 lab=Sp0b}
-C {devices/lab_pin.sym} 170 1100 0 0 {name=l122 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Sp1N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -391,33 +367,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 970 0 0 {name=l127 lab=crpb}
-C {devices/lab_pin.sym} 430 1000 0 0 {name=l128 lab=Sp1b}
+C {devices/lab_pin.sym} 430 1000 0 0 {name=l128 lab=phi1b}
 C {devices/lab_pin.sym} 470 1030 0 0 {name=l129 lab=dt}
 C {devices/lab_pin.sym} 470 1000 0 0 {name=l130 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=Sp1NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1070 0 0 {name=l131 lab=Sp1b}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l132 lab=phi1}
-C {devices/lab_pin.sym} 320 1130 0 0 {name=l133 lab=vss}
-C {devices/lab_pin.sym} 320 1100 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 1100 0 0 {name=Sp1PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 1070 0 0 {name=l135 lab=vdd}
-C {devices/lab_pin.sym} 430 1100 0 0 {name=l136 lab=phi1}
-C {devices/lab_pin.sym} 470 1130 0 0 {name=l137 lab=Sp1b}
-C {devices/lab_pin.sym} 470 1100 0 0 {name=l138 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=Sp2N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -439,33 +391,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 770 970 0 0 {name=l143 lab=crpt}
-C {devices/lab_pin.sym} 730 1000 0 0 {name=l144 lab=Sp2b}
+C {devices/lab_pin.sym} 730 1000 0 0 {name=l144 lab=phi2b}
 C {devices/lab_pin.sym} 770 1030 0 0 {name=l145 lab=outp}
 C {devices/lab_pin.sym} 770 1000 0 0 {name=l146 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=Sp2NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1070 0 0 {name=l147 lab=Sp2b}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l148 lab=phi2}
-C {devices/lab_pin.sym} 620 1130 0 0 {name=l149 lab=vss}
-C {devices/lab_pin.sym} 620 1100 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 1100 0 0 {name=Sp2PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 770 1070 0 0 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 730 1100 0 0 {name=l152 lab=phi2}
-C {devices/lab_pin.sym} 770 1130 0 0 {name=l153 lab=Sp2b}
-C {devices/lab_pin.sym} 770 1100 0 0 {name=l154 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Sp3N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -487,33 +415,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 970 0 0 {name=l159 lab=crpb}
-C {devices/lab_pin.sym} 1030 1000 0 0 {name=l160 lab=Sp3b}
+C {devices/lab_pin.sym} 1030 1000 0 0 {name=l160 lab=phi2b}
 C {devices/lab_pin.sym} 1070 1030 0 0 {name=l161 lab=cmfb}
 C {devices/lab_pin.sym} 1070 1000 0 0 {name=l162 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=Sp3NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 1070 0 0 {name=l163 lab=Sp3b}
-C {devices/lab_pin.sym} 880 1100 0 0 {name=l164 lab=phi2}
-C {devices/lab_pin.sym} 920 1130 0 0 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 1100 0 0 {name=Sp3PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1070 1070 0 0 {name=l167 lab=vdd}
-C {devices/lab_pin.sym} 1030 1100 0 0 {name=l168 lab=phi2}
-C {devices/lab_pin.sym} 1070 1130 0 0 {name=l169 lab=Sp3b}
-C {devices/lab_pin.sym} 1070 1100 0 0 {name=l170 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=Sn0N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -535,33 +439,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 170 1220 0 0 {name=l175 lab=crnt}
-C {devices/lab_pin.sym} 130 1250 0 0 {name=l176 lab=Sn0b}
+C {devices/lab_pin.sym} 130 1250 0 0 {name=l176 lab=phi1b}
 C {devices/lab_pin.sym} 170 1280 0 0 {name=l177 lab=vocm}
 C {devices/lab_pin.sym} 170 1250 0 0 {name=l178 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=Sn0NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1320 0 0 {name=l179 lab=Sn0b}
-C {devices/lab_pin.sym} -20 1350 0 0 {name=l180 lab=phi1}
-C {devices/lab_pin.sym} 20 1380 0 0 {name=l181 lab=vss}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 150 1350 0 0 {name=Sn0PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 170 1320 0 0 {name=l183 lab=vdd}
-C {devices/lab_pin.sym} 130 1350 0 0 {name=l184 lab=phi1}
-C {devices/lab_pin.sym} 170 1380 0 0 {name=l185 lab=Sn0b}
-C {devices/lab_pin.sym} 170 1350 0 0 {name=l186 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=Sn1N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -583,33 +463,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 1220 0 0 {name=l191 lab=crnb}
-C {devices/lab_pin.sym} 430 1250 0 0 {name=l192 lab=Sn1b}
+C {devices/lab_pin.sym} 430 1250 0 0 {name=l192 lab=phi1b}
 C {devices/lab_pin.sym} 470 1280 0 0 {name=l193 lab=dt}
 C {devices/lab_pin.sym} 470 1250 0 0 {name=l194 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1350 0 0 {name=Sn1NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1320 0 0 {name=l195 lab=Sn1b}
-C {devices/lab_pin.sym} 280 1350 0 0 {name=l196 lab=phi1}
-C {devices/lab_pin.sym} 320 1380 0 0 {name=l197 lab=vss}
-C {devices/lab_pin.sym} 320 1350 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 1350 0 0 {name=Sn1PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 470 1320 0 0 {name=l199 lab=vdd}
-C {devices/lab_pin.sym} 430 1350 0 0 {name=l200 lab=phi1}
-C {devices/lab_pin.sym} 470 1380 0 0 {name=l201 lab=Sn1b}
-C {devices/lab_pin.sym} 470 1350 0 0 {name=l202 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=Sn2N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -631,33 +487,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 770 1220 0 0 {name=l207 lab=crnt}
-C {devices/lab_pin.sym} 730 1250 0 0 {name=l208 lab=Sn2b}
+C {devices/lab_pin.sym} 730 1250 0 0 {name=l208 lab=phi2b}
 C {devices/lab_pin.sym} 770 1280 0 0 {name=l209 lab=outn}
 C {devices/lab_pin.sym} 770 1250 0 0 {name=l210 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1350 0 0 {name=Sn2NI
-W="0.42"
-L="0.15"
-nf=1
-mult="1"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1320 0 0 {name=l211 lab=Sn2b}
-C {devices/lab_pin.sym} 580 1350 0 0 {name=l212 lab=phi2}
-C {devices/lab_pin.sym} 620 1380 0 0 {name=l213 lab=vss}
-C {devices/lab_pin.sym} 620 1350 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 1350 0 0 {name=Sn2PI
-W="0.84"
-L="0.15"
-nf=1
-mult="1"
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 770 1320 0 0 {name=l215 lab=vdd}
-C {devices/lab_pin.sym} 730 1350 0 0 {name=l216 lab=phi2}
-C {devices/lab_pin.sym} 770 1380 0 0 {name=l217 lab=Sn2b}
-C {devices/lab_pin.sym} 770 1350 0 0 {name=l218 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=Sn3N
 W="tcleval($ota(swn))"
 L="0.15"
@@ -679,10 +511,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 1220 0 0 {name=l223 lab=crnb}
-C {devices/lab_pin.sym} 1030 1250 0 0 {name=l224 lab=Sn3b}
+C {devices/lab_pin.sym} 1030 1250 0 0 {name=l224 lab=phi2b}
 C {devices/lab_pin.sym} 1070 1280 0 0 {name=l225 lab=cmfb}
 C {devices/lab_pin.sym} 1070 1250 0 0 {name=l226 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1350 0 0 {name=Sn3NI
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=I1N
 W="0.42"
 L="0.15"
 nf=1
@@ -690,11 +522,11 @@ mult="1"
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1320 0 0 {name=l227 lab=Sn3b}
-C {devices/lab_pin.sym} 880 1350 0 0 {name=l228 lab=phi2}
-C {devices/lab_pin.sym} 920 1380 0 0 {name=l229 lab=vss}
-C {devices/lab_pin.sym} 920 1350 0 0 {name=l230 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 1350 0 0 {name=Sn3PI
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l235 lab=phi1b}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l236 lab=phi1}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l238 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 150 1500 0 0 {name=I1P
 W="0.84"
 L="0.15"
 nf=1
@@ -702,9 +534,34 @@ mult="1"
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 1320 0 0 {name=l231 lab=vdd}
-C {devices/lab_pin.sym} 1030 1350 0 0 {name=l232 lab=phi2}
-C {devices/lab_pin.sym} 1070 1380 0 0 {name=l233 lab=Sn3b}
-C {devices/lab_pin.sym} 1070 1350 0 0 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 170 1470 0 0 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 130 1500 0 0 {name=l240 lab=phi1}
+C {devices/lab_pin.sym} 170 1530 0 0 {name=l241 lab=phi1b}
+C {devices/lab_pin.sym} 170 1500 0 0 {name=l242 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=I2N
+W="0.42"
+L="0.15"
+nf=1
+mult="1"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l243 lab=phi2b}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l244 lab=phi2}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l246 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 450 1500 0 0 {name=I2P
+W="0.84"
+L="0.15"
+nf=1
+mult="1"
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 1470 0 0 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 430 1500 0 0 {name=l248 lab=phi2}
+C {devices/lab_pin.sym} 470 1530 0 0 {name=l249 lab=phi2b}
+C {devices/lab_pin.sym} 470 1500 0 0 {name=l250 lab=vdd}
 T {Folded-cascode OTA with a switched-capacitor CMFB; sizes ota(...) from sizing/integrator.tcl.
-Every switch is a switch_tg with its own inverter of the generator's default 0.42 um and 0.84 um.} -400 -400 0 0 0.3 0.3 {}
+The switches are two switch_tg banks of four, on phi1 and on phi2, each driven by one inverter
+(I1N and I1P, I2N and I2P) of the generator's default 0.42 um and 0.84 um.} -400 -400 0 0 0.3 0.3 {}
