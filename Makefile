@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -152,6 +152,16 @@ hand-bias: build/netlist/bias.spice
 	@grep -q '^XR1 a b sub sky130_fd_pr__res_xhigh_po' build/hand/bias_resistor.spice || \
 		{ echo 'hand-bias: no res_xhigh_po instance XR1 in $<'; exit 1; }
 	@$(MAKE) --no-print-directory hand-run DECK=bias_iref CELL=bias
+
+# The OTA's gain at 0 V from its operating point against gm Rout, and
+# beside it the gain that ota_dc reads near 0 V, both at tt on the
+# schematic netlists
+hand-ota: build/netlist/bias.spice build/netlist/ota.spice
+	@$(MAKE) --no-print-directory hand-run DECK=ota_gain CELL="bias ota"
+	@{ head -n 1 benches/ota_dc.sp; echo '.include models.spice'; echo '.include bias.spice'; \
+		echo '.include ota.spice'; echo '.param vdd=1.8'; tail -n +2 benches/ota_dc.sp; } > build/hand/ota_dc.sp
+	@cd build/hand && ngspice -b ota_dc.sp > ota_dc.log 2>&1; status=$$?; \
+		grep -E '^gain_centre_db = [-0-9]' ota_dc.log || { echo 'hand-ota: ota_dc printed no gain_centre_db'; exit 1; }; exit $$status
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise

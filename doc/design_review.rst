@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` cell judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc`` and ``bias_dc`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N3 and N5 are covered. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` cell judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc`` and ``bias_dc`` benches, the OTA's ``ota_dc`` and ``ota_step`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N3 and N5 are covered. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -18,7 +18,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - The switched-capacitor CMFB leaves the outputs without a DC path, so an operating point puts them near a rail and ``ota_dc`` reads a meaningless gain.
      - serious
      - ``ota_dc`` is a clocked transient at 3.2 MHz. A servo in the bench steps the differential output over about 11 levels from -0.5 V to +0.5 V, and the gain is taken from end-of-phase-2 samples with reltol at or below 1e-6 and vntol at or below 1e-9.
-     - Not built yet: the OTA and ``ota_dc``. The plan requires ``ota_dc`` at tt within 1 dB of gm Rout from the operating point, and 1/(1 - alpha) from ``integrator_tran`` within 30 % of the ``ota_dc`` gain at 0 V.
+     - ``benches/ota_dc.sp`` is written: 17 levels, a sampling servo and end-of-phase-2 samples with reltol 1e-6 and vntol 1e-9. Not built yet: the OTA. ``make hand-ota`` compares its gain at 0 V with gm Rout from the operating point at tt. On the OTA's schematic netlist with the reworked bias they read 63.35 dB and 63.25 dB (OTA bench figures, Hand comparison). 1/(1 - alpha) from ``integrator_tran`` waits for the integrator.
    * - R2
      - A settling reference taken from a second, slower pass has another history. An earlier OLE decision can flip, and the figure then reads about 100 %.
      - serious
@@ -108,7 +108,7 @@ Before the bias, the OTA, the comparator and the estimator were designed, the pl
      - An open-loop ``ota_dc`` makes the OTA supply the CMFB refresh charge as a steady current, so it reads gm (Rout parallel 1/(fs Cr)), 54.8 dB for a 60 dB OTA with one 26 fF unit.
      - serious, checked
      - ``ota_dc`` holds the OTA in the integrator's own Cs and Cf connection, drives the input through Cs and takes the gain from end-of-phase-2 samples.
-     - Not built yet: the OTA and ``ota_dc``. The plan requires ``ota_dc`` within 3 dB of gm Rout from the operating point at tt, and within 30 % of 1/(1 - alpha) from ``integrator_tran``.
+     - ``benches/ota_dc.sp`` holds the OTA in that connection with bench capacitors. Not built yet: the OTA. The comparison with gm Rout is ``make hand-ota`` (see R1), and the comparison with 1/(1 - alpha) waits for ``integrator_tran``.
    * - N2
      - Sweeps of the two output stacks read a differential gain drop of 4.7 % to 13.8 % at tt and up to 30 % at ss 125 C over plus or minus 0.25 V per side, although every device stays in saturation.
      - serious
@@ -150,7 +150,7 @@ A second review of the plan (issue 7) raised three more cases. None of the parts
    * - 2
      - The 11 levels of ``ota_dc`` take the edge gain between 0.4 V and 0.5 V, so a gain that falls with the square of the output reports about 1.92 % for a true 2.4 % drop and passes the 2 % row (``gain_drop_levels.py`` run in Second review of the plan (issue 7), Case 2).
      - ``ota_dc`` adds levels 10 mV either side of -0.5 V, 0 V and +0.5 V and takes the edge and centre gains from those close pairs.
-     - Not built yet: the OTA and ``ota_dc``.
+     - ``benches/ota_dc.sp`` takes the drop from those pairs. Not built yet: the OTA.
    * - 3
      - The crossed reference connection for 'over' adds 2Vref instead of subtracting it. With x = 0.3 V the output moved by +1.3 V where the plan's equation needs -0.7 V (``reference_sign.sp`` run in Second review of the plan (issue 7), Case 3), and renaming the outputs cannot repair it.
      - For 'over' the inp plate goes to vrefp and the inn plate to vrefn (straight), for 'under' the connection is crossed, and for no decision both plates go to vcm.

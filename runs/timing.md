@@ -36,3 +36,19 @@ The library run now covers fourteen sample cells and the benches `mos_dc`, `mim_
 | the same deck with `op` in place of `tran`, twice | 2 | 9.7 s and 9.6 s |
 
 About 9.6 s of each run goes to reading the model library, so a bench that starts ngspice once per corner and sample pays that time on every run. The transient itself took about 2 s to 4 s.
+
+## The OTA benches
+
+Measured on 2026-12-22 with the benches of the commit "ota_dc and ota_step: the OTA's clocked gain and step benches", on an 8-core AMD EPYC machine shared with other work. The `ota` and `bias` netlists were written from their own branches' commits, as OTA bench figures describes, and the runs were at tt unless a row says otherwise.
+
+| Run | Command | Cores | Wall time |
+|---|---|---|---|
+| `ota_dc`, one run alone | `taskset -c 4 ngspice -b run.sp` in a run folder written as signoff writes it, three times | 1 | 10.4 s, 10.4 s and 11.3 s |
+| `ota_dc`, 40 mismatch samples | `taskset -c 4,5 signoff sim signoff/integrator.toml ota_dc --schematic --corner tt` | 2 | 239 s |
+| `ota_dc`, one run at ss and at ff | the same with `--corner ss --samples 0` and `--corner ff --samples 0` | 2 | 11 s each |
+| `ota_step`, one run alone | `taskset -c 4 ngspice -b run.sp`, twice | 1 | 3.3 s and 4.0 s |
+| `ota_step`, 40 mismatch samples | `taskset -c 4,5 signoff sim signoff/integrator.toml ota_step --schematic --corner tt` | 2 | 70 s |
+
+One `ota_dc` run is 40 clock periods (6 of warm-up and 2 at each of the 16 later levels) with reltol 1e-6 and vntol 1e-9. It took 20,609 time points, and about 90 % of its time went to the transient. The 43 runs of the plan's Build and CI section (3 corners and 40 samples) therefore take about 239 s x 43 / 40 = 257 s, or 4.3 minutes, on 2 cores, against the 4 minutes budgeted there. `ota_step` adds about 75 s for the same 43 runs.
+
+signoff includes the kit's model files one by one, and ngspice reads them in about 0.5 s (an `op` of the `ota_dc` deck took 0.55 s and 0.60 s). The 9.6 s of model reading in One ngspice transient comes from the combined library `sky130.lib.spice`, which only the project's own `make` targets load.
