@@ -48,6 +48,24 @@ Every switch is open at t = 0, so the deck sets `.ic` on the outputs, the summin
 
 At the corners the OTA meets the gain row, the step error and the common mode, and misses the 2 % drop row at every corner. Over the 40 samples it misses the gain row in 5 samples, the drop row in all of them, the step error in 21 and the common mode in 3.
 
+## On the extracted netlists
+
+A trial merge of this branch with the two cells' branches (outside the repository, with the README's two conflicting lines joined by hand) built the layouts and ran `signoff sim signoff/integrator.toml BENCH --corner C --samples 0`, which simulates Magic's extraction with capacitance. The samples were not run on it.
+
+| Point | gain_min_db | gain_centre_db | gain_drop_pct | cm_error_mv | supply_ua |
+|---|---|---|---|---|---|
+| tt | 62.92 | 63.32 | 4.33 | 12.2 | 23.9 |
+| ss | 62.54 | 63.31 | 8.19 | 9.4 | 26.2 |
+| ff | 62.88 | 63.13 | 2.73 | 15.1 | 24.4 |
+
+| Point | error_pct | overshoot_pct | slew_ns | cm_excursion_mv | cm_final_mv |
+|---|---|---|---|---|---|
+| tt | 0.333 | 0 | 82.8 | 74.6 | 14.3 |
+| ss | 0.421 | 0 | 82.9 | 57.4 | 11.1 |
+| ff | 0.116 | 0 | 77.3 | 99.1 | 17.2 |
+
+The extracted OTA misses the step error and the common-mode row at every corner, where the schematic meets them. Its common mode depends on the clock phase. At ff the output common mode sits about 85 mV above vocm in phase 1 and 14 mV to 17 mV above it at the end of phase 2, while the CMFB gate moves by only 0.2 mV between the phases, so the common-mode loop's gain turns a small coupling of the clocks into the gate into a large shift at the outputs.
+
 ## What the runs show about the OTA
 
 The gain, the drop and the settling all follow the bias currents, and the mismatch spreads those widely. The headroom of the top sources is the drop across RP (the ncas current times RP) plus the difference of two pfet gate voltages, and that of the sinks is the drop across RN in the same way. Both come from bias branches other than ntop, so a sample whose branches differ loses one of them.
@@ -77,7 +95,7 @@ The bench meets the plan's 1 dB agreement. With the old `bias` cell, whose branc
 
 ## Convergence of the bench
 
-These runs used the old `bias` cell and, for the final currents, ideal sources. The gain figures moved by 0.005 dB or less in each.
+The runs of this table used the old `bias` cell and, for the final currents, ideal sources. The gain figures moved by 0.005 dB or less in each.
 
 | Change | Drop at the final currents, tt | Drop with the old bias, tt |
 |---|---|---|
@@ -88,4 +106,4 @@ These runs used the old `bias` cell and, for the final currents, ideal sources. 
 
 Two periods a level leave 0.01 points of the drop at the final currents, where the OTA settles fast, and 0.065 points at the old bias's lower current. The largest step of 5 ns is set by the `.tran` line and must not be raised, since 10 ns reads the drop 1.1 points high.
 
-The warm-up was sized on the common mode, which converges by half each period. With the restart described above, 6 and 14 periods of warm-up differ by 0.02 points of the drop on samples 18 and 24 (11.02 % and 7.74 % against 11.03 % and 7.72 %) and by 0.004 dB of gain. When the CMFB gate started at the tail diode's voltage instead, 6 periods read the drop of sample 24 0.4 points low, because the mismatch turns a drift of the common mode into a differential input.
+The warm-up was sized on the common mode, which converges by half each period. With the restart described above and the old bias, 6 and 14 periods of warm-up differ by 0.02 points of the drop on samples 18 and 24 (11.02 % and 7.74 % against 11.03 % and 7.72 %) and by 0.004 dB of gain. With the reworked bias, 4 and 12 periods both read 3.86 % on sample 24. When the CMFB gate started at the tail diode's voltage instead, 6 periods read the drop of sample 24 0.4 points low, because the mismatch turns a drift of the common mode into a differential input. On the extracted netlist of the trial merge, where clock coupling moves the common mode further from where the restart puts it, 6 and 12 periods read the drop of sample 24 as 5.54 % and 5.56 %.

@@ -51,4 +51,6 @@ Measured on 2026-12-22 with the benches of the commit "ota_dc and ota_step: the 
 
 One `ota_dc` run is 40 clock periods (6 of warm-up and 2 at each of the 16 later levels) with reltol 1e-6 and vntol 1e-9. It took 20,609 time points, and about 90 % of its time went to the transient. The 43 runs of the plan's Build and CI section (3 corners and 40 samples) therefore take about 239 s x 43 / 40 = 257 s, or 4.3 minutes, on 2 cores, against the 4 minutes budgeted there. `ota_step` adds about 75 s for the same 43 runs.
 
+On the extracted netlists of the trial merge that OTA bench figures describes, one `ota_dc` run took 54 s alone on one core (`taskset -c 4 ngspice -b run.sp` in signoff's run folder at tt) and 56 s to 59 s under `signoff sim` at ss and ff, and one `ota_step` run 17 s to 19 s. The extraction lists every finger and dummy as its own device, 282 transistors in the bias and the OTA where their schematics have 66 instances of 200 fingers, with 394 capacitors. The 43 runs of `ota_dc` that signoff makes on the extracted netlists therefore take about 43 x 54 s / 2 = 19 minutes on 2 cores, and `ota_step` about 6 minutes more, far beyond the 4 minutes budgeted.
+
 signoff includes the kit's model files one by one, and ngspice reads them in about 0.5 s (an `op` of the `ota_dc` deck took 0.55 s and 0.60 s). The 9.6 s of model reading in One ngspice transient comes from the combined library `sky130.lib.spice`, which only the project's own `make` targets load.
