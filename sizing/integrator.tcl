@@ -26,7 +26,7 @@ array set bias {
 # named n...) a pfet. ntop feeds the OTA's top mirror, ncas and pcas its
 # cascode-gate replicas, and the cmp branches the comparators.
 array set bias_branches {
-    ntop  3
+    ntop  2
     ncas  2
     pcas  2
     pcmp1 1
@@ -50,16 +50,16 @@ array set ota {
     win   2.0
     lin   1.0
     nfin  4
-    wp    4.0
+    wp    2.0
     lp    1.0
     lpc   0.3
-    up    6
+    up    10
     ut    2
     wn    2.0
     ln    2.0
     lnc   0.5
-    ud    4
-    un    4
+    ud    8
+    un    6
     rw    0.35
     rpl   9.25
     rps   3
