@@ -32,8 +32,9 @@ CANDIDATES = {
     "short": dict(),
     "short_vocm": dict(vocm=0.85),
     "wide_sinks": dict(wn=4.0, rnl=9.25, rns=3),
+    "small_tail": dict(ntop=3, up=6, ud=4, un=4, wp=4.0),
 }
-ORDER = ["long", "medium", "short", "short_vocm", "wide_sinks"]
+ORDER = ["long", "medium", "short", "short_vocm", "wide_sinks", "small_tail"]
 
 
 class StudyError(Exception):
@@ -205,16 +206,20 @@ def run_deck(deck, folder, names):
 
 def study(sizes, copies, candidate, condition_name, folder):
     condition = CONDITIONS[condition_name]
-    changed = dict(sizes)
-    changed.update({k: v for k, v in CANDIDATES[candidate].items() if k != "vocm"})
+    changed, branches = dict(sizes), dict(copies)
+    for name, value in CANDIDATES[candidate].items():
+        if name in branches:
+            branches[name] = value
+        elif name != "vocm":
+            changed[name] = value
     vocm = CANDIDATES[candidate].get("vocm", 0.8)
     levels = [-0.51, -0.5, -0.49, -0.4, -0.3, -0.2, -0.1, -0.01, 0, 0.01, 0.1, 0.2, 0.3, 0.4, 0.49, 0.5, 0.51]
     names = [f"out{k}" for k in range(len(levels))] + [f"in{k}" for k in range(len(levels))] + ["tail", "cmfb"]
-    servo = run_deck(servo_deck(changed, copies, condition, vocm, levels), os.path.join(folder, "servo"), names)
+    servo = run_deck(servo_deck(changed, branches, condition, vocm, levels), os.path.join(folder, "servo"), names)
     gain_min, drop = servo_drop(levels, [servo[f"out{k}"] for k in range(len(levels))],
                                 [servo[f"in{k}"] for k in range(len(levels))])
     names = [f"{side}_{point}" for side in ("up", "down") for point in ("low", "centre", "high")]
-    stacks = run_deck(sweep_deck(changed, copies, condition, vocm, servo["tail"], servo["cmfb"]),
+    stacks = run_deck(sweep_deck(changed, branches, condition, vocm, servo["tail"], servo["cmfb"]),
                       os.path.join(folder, "stacks"), names)
     side = {}
     for point in ("low", "centre", "high"):
