@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -115,6 +115,12 @@ signoff: layouts netlists
 # Outside CI: R(V) of the OTA candidates' output stacks with ideal bias
 ota-stacks:
 	@$(PYTHON) benches/study/ota_stacks.py --folder build/ota_stacks
+
+# Outside CI: the OTA's benches at the corners and crossings, no samples
+ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice build/netlist/bias_branches.spice
+	@for bench in ota_dc ota_step; do \
+		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
+	done
 
 # Outside CI: the bias with the kit's resistor model at the crossings
 bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
