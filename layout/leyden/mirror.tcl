@@ -15,13 +15,14 @@ proc leyden::nmos_mirror {args} {
 # -lc), made of units of two stacks sharing their drain:
 # S | G | M | GC | D | GC | M | G | S. Above each row run the met2 straps
 # of every branch's drain and of GC, below it those of every middle node
-# M, of G and of S. The drain of the branch named by -diode joins the G
-# strap instead of a strap of its own, which makes that branch the
-# mirror's input diode. A pfet mirror sits in an n-tap ring in its nwell,
-# an nfet mirror in a p-tap ring in the substrate. Returns a dict: bbox,
-# pins, straps (net -> met2 boxes, top row first), order (the rows, top
-# first), units (unit centres of each branch), diffs, dummies and strips
-# (tap strip boxes), in um.
+# M, of G and of S; the second row, the fourth and so on take the drains
+# and the middles in reverse order. The drain of the branch named by
+# -diode joins the G strap instead of a strap of its own, which makes that
+# branch the mirror's input diode. A pfet mirror sits in an n-tap ring in
+# its nwell, an nfet mirror in a p-tap ring in the substrate. Returns a
+# dict: bbox, pins, straps (net -> met2 boxes, top row first), order (the
+# rows, top first), units (unit centres of each branch), diffs, dummies
+# and strips (tap strip boxes), in um.
 proc leyden::mirror {caller type arguments} {
     set spec [dict create \
         w        [list um {} [device $type w]] \
@@ -46,6 +47,7 @@ proc leyden::mirror {caller type arguments} {
     set drains [lmap name $names {expr {$name eq $diode ? [continue] : "D_$name"}}]
     set middles [lmap name $names {string cat M_ $name}]
     set rows {}
+    set turn 0
     foreach text $pattern {
         set columns {S S}
         set fingers [list [list dummy $L]]
@@ -57,8 +59,15 @@ proc leyden::mirror {caller type arguments} {
         }
         lappend columns S
         lappend fingers [list dummy $L]
+
+        # The strap next to a row picks up most of its gates' coupling, and
+        # the one beside GC most of GC's, so every other row takes the
+        # drains and the middles in reverse order
+        set near_top [expr {$turn % 2 ? [lreverse $drains] : $drains}]
+        set near_bottom [expr {$turn % 2 ? [lreverse $middles] : $middles}]
         lappend rows [dict create type $type w $W columns $columns fingers $fingers \
-            top [concat $drains GC] bottom [concat $middles G S] gates {top GC bottom G} symmetric 1]
+            top [concat $near_top GC] bottom [concat $near_bottom G S] gates {top GC bottom G} symmetric 1]
+        incr turn
     }
 
     set drawn [draw_rows $rows [lmap v $origin {steps $v}] [concat S G GC $drains $middles]]

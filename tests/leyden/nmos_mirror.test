@@ -120,6 +120,41 @@ namespace eval leyden_test {
         set mode
     } -result lambda
 
+    # The drain strap next to each row, and the middle strap next to it,
+    # come in turn in the order of -branches and in reverse, whichever
+    # branch comes first; a third row goes back to the first order
+    foreach {id branches pattern near} {
+        ref_first {ref 2 out 4} {BAB BAB}     {D_ref M_ref D_out M_out}
+        out_first {out 4 ref 2} {ABA ABA}     {D_out M_out D_ref M_ref}
+        three     {ref 3 out 6} {BAB BAB BAB} {D_ref M_ref D_out M_out D_ref M_ref}
+    } {
+        test nmirror-strap-turn-$id "nmos_mirror $branches turns its strap order row by row" -body {
+            fresh nmirror_turn_$id
+            set drawn [leyden::nmos_mirror -w 1 -branches $branches -pattern $pattern]
+            set names [dict keys $branches]
+            set found {}
+            foreach diff [dict get $drawn diffs] {
+                lassign $diff - y0 - y1
+                set above {}
+                set below {}
+                foreach name $names {
+                    foreach strap [dict get $drawn straps D_$name] {
+                        if {[lindex $strap 1] > $y1 && [lindex $strap 1] - $y1 < 2} {
+                            lappend above [list D_$name [lindex $strap 1]]
+                        }
+                    }
+                    foreach strap [dict get $drawn straps M_$name] {
+                        if {[lindex $strap 3] < $y0 && $y0 - [lindex $strap 3] < 2} {
+                            lappend below [list M_$name [lindex $strap 3]]
+                        }
+                    }
+                }
+                lappend found [lindex [lsort -real -index 1 $above] 0 0] [lindex [lsort -real -decreasing -index 1 $below] 0 0]
+            }
+            set found
+        } -result $near
+    }
+
     # A diode branch's drains join the G strap: a via1 on it at every
     # unit of that branch and at no other, and no drain strap of its own;
     # the other branches keep theirs

@@ -104,7 +104,7 @@ Widths, spacings and enclosures come from the rules table in `layout/leyden/rule
 
 Every diffusion must lie within 15 um of a tap contact (rules LU.2 and LU.3). The generators keep 14.5 um (`leyden::tap_reach`). A ring keeps its contacts within 5 um of its box (`leyden::ring_reach`): `guard_ring` puts them in the middle of a narrow ring and 0.12 um from the inner edge of a wide one, and refuses a `-space` above 4.88 um. Where the ring round a device cannot reach the middle of its diffusion, the generator breaks the diffusion at a source or drain column and draws a contacted tap strip of the body's kind there, spanning the diffusion's height. The column is then drawn on each side of the strip. `mos` counts on a ring at up to `ring_reach` from its box, and the row generators on their own rings. In `nmos_pair` and the mirror generators the strips are mirrored about each row's middle, so every device keeps its centroid. A strip is joined to the ring through the well or substrate it shares with it, and each generator returns its strips (`strips`). A device that the ring reaches, as every sample but `mos_p58` and `pair_long` is, gets no strip.
 
-In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. The drains of the mirror branch named by `-diode` run to the G strap instead of a strap of their own, so that branch is the mirror's input diode and the row has one strap fewer. `nmos_pair`, the mirror generators and `switch_tg` also return every strap (`straps`, the met2 boxes of each net, top row first), so that a composed cell can land a via anywhere along one and not only on the pin at its left end. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
+In `nmos_pair` a unit is an even number of fingers around its drains, so A and B meet at shared source columns, and `-nf` must fill each device's units with an even count each. The gates of A join a bar above the row and those of B one below it. In `pmos_mirror` and `nmos_mirror` a unit is two source-and-cascode stacks sharing their drain, and a branch of n units carries n times the unit current, so a ratio such as 4/3 is drawn as four units against three. `nmos_mirror` runs the same drawing as `pmos_mirror` with nfet devices, no nwell and a p-tap ring, so the two accept the same options and patterns. The pair and mirror generators refuse a pattern whose devices or branches do not share their centroid, and run their nets on met2 straps above and below each row, joined across rows by met3 spines. The drains of the mirror branch named by `-diode` run to the G strap instead of a strap of their own, so that branch is the mirror's input diode and the row has one strap fewer. Above a mirror row the drain straps come in the order of `-branches`, nearest the row first, and then GC; below it the middle straps, then G and S. The strap next to the row picks up most of the coupling to its gates and the one beside GC most of GC's, so the second row, the fourth and so on take the drains and the middles in reverse order. With an even number of rows every branch then has the same strap neighbours, so the mirror's gates couple equally to each drain. `nmos_pair`, the mirror generators and `switch_tg` also return every strap (`straps`, the met2 boxes of each net, top row first), so that a composed cell can land a via anywhere along one and not only on the pin at its left end. In every row generator, the poly contact of each gate bar stops short of the dummy pad at the row's end, so that their nitride poly cuts keep the npc.2 spacing wherever Magic places the cuts in the bar.
 
 The `mim_array` pattern lists the rows of active units from the top, one letter a unit, where the capacitors take the letters A, B, C and so on in the order of `-caps`. The generator refuses a pattern whose unit counts differ from `-caps`, a capacitor whose units do not have their centroid at the array's centre, and a row with more than two capacitors. Each unit's top plate runs on met4 to a track in the channel below its row, if it belongs to the capacitor of the row's first unit, or above it otherwise, so the pattern also decides which top-plate nets share a channel. The top-plate buses are on met2 left of the array, the bottom-plate buses on met2 below it, and the dummy ring is one met3 net. The unit pitch comes from `leyden::mim_pitch` in the rules table (5.15 um by 4.88 um for a 3.4 um unit).
 
