@@ -1,6 +1,6 @@
 # OTA layout
 
-The block's folded-cascode OTA with its switched-capacitor CMFB is the cell `ota`, drawn by `layout/cells/ota.tcl` from the library's generators, with its schematic in `schematic/ota.sch` and its sizes in the array `ota` of `sizing/integrator.tcl`. The figures below come from runs on 2026-12-22 on the working tree of the commit that drew the CMFB switches as two banks of `switch_tg -count 4` (branch h_sw). The cell was first drawn with eight single switches, at 2,546.2 um2. No bench of the OTA exists yet, so this report covers the layout only.
+The block's folded-cascode OTA with its switched-capacitor CMFB is the cell `ota`, drawn by `layout/cells/ota.tcl` from the library's generators, with its schematic in `schematic/ota.sch` and its sizes in the array `ota` of `sizing/integrator.tcl`. The figures below come from runs on 2026-12-22 on the working tree of the commit that redrew the cell for the larger tail and the 2 um pfet units (branch h_ota2). The benches were not run on this layout, so this report covers the layout and its extraction only.
 
 ## Ports
 
@@ -14,100 +14,136 @@ The block's folded-cascode OTA with its switched-capacitor CMFB is the cell `ota
 | ntop | current in from the bias into the top mirror's diode |
 | ncas, pcas | currents in from the bias into the cascode-gate replicas MPCD and MNCD |
 
-Every port is labelled on met2 at the left end of a strap of its net.
+Every port is labelled on met2 at the left end of a strap of its net. The internal nets that the benches probe (dt, cmfb, crpt, crpb, crnt, crnb) keep the schematic's names in the extracted netlist.
 
 ## Floorplan
 
-The cell is four rows, from the top, with RN and RP standing right of rows 2 and 3:
+The cell is a row of 8.90 um over a row of 6.86 um over a band of 13.70 um:
 
-| Row | Contents, left to right | Height |
-|---|---|---|
-| 1 | top mirror, `pmos_mirror` with one row of 15 units, branch R drawn as the diode (`-diode R`), and MPCD in its n-tap ring | 10.90 um |
-| 2 | tail mirror, `nmos_mirror` BBAABB with its diode branch D, and MNCD in its p-tap ring | 6.86 um |
-| 3 | input pair, `nmos_pair` ABBA, the phi1 bank and the phi2 bank | 9.19 um |
-| 4 | sinks, `nmos_mirror` ABBAABBA | 7.28 um |
-| 2 and 3 | RN and RP, level with the banks' bottom | 14.23 um and 14.83 um |
+| Row | Contents, left to right |
+|---|---|
+| 1 | top mirror, `pmos_mirror` with one row of 23 units, branch R drawn as the diode, and MPCD in its n-tap ring |
+| 2 | tail mirror, `nmos_mirror` with one row of 10 units and its diode branch D, the input pair `nmos_pair` ABBA, and MNCD in its p-tap ring |
+| 3 | the phi2 bank and the phi1 bank, each `switch_tg -count 4`, with the four CMFB capacitors under them, then the sinks, `nmos_mirror` with two rows of six units, and RN and RP |
+
+RN and RP are 14.2 um and 14.8 um tall, so they stand level with the band's bottom and reach 0.3 um and 0.9 um into row 2, where nothing else stands at their x. The band is set by the sinks. The banks are 9.19 um tall, and the 4.65 um under them holds the capacitors in one row. Row 1 is 93.4 um wide with MPCD, and the band sets the cell's width at 96.7 um.
+
+The mirror patterns list the units of each row from the left, with the branches lettered in the order of `-branches`:
+
+| Mirror | Branches | Pattern | Size |
+|---|---|---|---|
+| top | T 2, A 10, B 10, R 1 | BCCBBCCBCABDBACBCCBBCCB | 90.60 um by 8.90 um |
+| tail | D 2, T 8 | BBABBBBABB | 67.88 um by 6.86 um |
+| sinks | A 6, B 6 | ABABBA over BABAAB | 47.83 um by 13.70 um |
+
+Every branch of each pattern has its centroid at the mirror's centre. The top mirror's 23 units allow only one row. In it, A and B also have the same mean square distance from the centre, so a quadratic gradient moves them alike. The tail's D units stand 2.5 units either side of the centre, where their mean square distance (25 in half-unit steps squared) comes closest to T's (35) of all one-row patterns. With D in the middle, as in BBBBAABBBB, the two are 1 and 41. The sinks' two rows are complements of each other, and A and B have equal second moments along the row. Drawn as one row of 12, the sinks would be 80.12 um by 7.28 um, which is smaller on its own but needs a fourth row. From the blocks' sizes that floorplan comes to about 90.6 um by 32.9 um (2,981 um2), against 2,898.6 um2 drawn here. This estimate was not drawn.
 
 Each bank is one `switch_tg -count 4` with its own inverter. Its columns, left to right, are the switches below, with the nets of their A and Z:
 
 | Bank | Column 1 | Column 2 | Column 3 | Column 4 |
 |---|---|---|---|---|
-| phi1 | Sp1: crpb, dt | Sp0: crpt, vocm | Sn0: crnt, vocm | Sn1: crnb, dt |
-| phi2 | Sp2: crpt, outp | Sp3: crpb, cmfb | Sn3: crnb, cmfb | Sn2: crnt, outn |
+| phi2 (left) | Sp2: crpt, outp | Sp3: crpb, cmfb | Sn3: crnb, cmfb | Sn2: crnt, outn |
+| phi1 (right) | Sp1: crpb, dt | Sp0: crpt, vocm | Sn0: crnt, vocm | Sn1: crnb, dt |
 
-A p-tap ring keeps 0.27 um (difftap.3) from another p-tap ring and 0.13 um (difftap.11) from an nwell. The banks' boxes end in the nwell of their n-tap ring at the top and at the left, so they sit 0.13 um from the tail and the pair. Abutting rings are refused by the contact spacing of their taps, so the p-tap rings are joined on met1 across their gaps instead. Every nwell within 1.27 um (nwell.2a) of another is joined to it: MPCD's to the top mirror's, and the two banks' by an nwell between them.
+A p-tap ring keeps 0.27 um (difftap.3) from another p-tap ring and 0.13 um (difftap.11) from an nwell. The banks' boxes end in the nwell of their n-tap ring at the top, so they sit 0.13 um below the tail. Abutting rings are refused by the contact spacing of their taps, so the p-tap rings are joined on met1 across their gaps instead. MPCD's nwell abuts the top mirror's, and the two banks' nwells are joined by an nwell between them.
 
-RN and RP are 14.2 um and 14.8 um tall, so they only fit beside two rows, and rows 2 and 3 are the only pair of rows whose other parts leave room for them. Row 1, the top mirror with MPCD at its right, sets the width at 63.65 um, 0.28 um more than row 3. Row 4 has 8 um to spare at the right.
+## CMFB routing
 
-In each bank the two switches on vocm or on cmfb are neighbours, joined on met2 across the gap between their straps. dt runs from the top mirror's T drain down through the tail's G strap to phi1's first Z spine, and phi1's fourth Z spine rises to the same strap. The outputs run from the top mirror's drains down phi2's outer Z spines to the sinks' drains, and cmfb runs down phi2's second Z spine to the sinks' gates. The sensing capacitors sit low over RN and RP, reached from below by the sinks' drain straps run out to the right, and joined to cmfb by one met4 track from phi2. The refresh capacitors sit above them. Each refresh net joins the A spines of the two banks on a met4 track, and rises from its phi1 spine on met4 to its capacitor. The four tracks rise in turn from left to right, each to a lower level than the last, so that none crosses another. vdd reaches RP's bottom on met4 down the right edge of RP, 0.4 um (met4.5b) from the capacitors' sheets.
+Each capacitor sits under two spines of a bank that are 3.53 um apart, one on its bottom plate's net and one on its top plate's. The plate spine runs down on met3 into the plate, and the sheet spine reaches the sheet through a via3 at its foot and a met4 leg. Every capm keeps capm.11 below the foot of the banks' A spines, which reach lowest.
+
+| Capacitor | Bank | Plate spine (met3 plate) | Sheet spine (met4 sheet) |
+|---|---|---|---|
+| CCp | phi2 | Z1, outp | Z2, cmfb |
+| CCn | phi2 | Z4, outn | Z3, cmfb |
+| CRp | phi1 | A1, crpb | A2, crpt |
+| CRn | phi1 | A4, crnb | A3, crnt |
+
+In phi2 the spines of outp, cmfb, cmfb and outn stand at -1.5, -0.5, 0.5 and 1.5 column pitches from the bank's middle, so CCp and CCn are drawn as mirror images about that middle. A met4 bar joins the two sensing sheets there, and a via stack on the axis takes cmfb down to a met2 run to the sinks' lower G strap. The run starts at phi2's left edge, so it passes under both sensing plates and both refresh plates alike. The cmfb spines of phi2 are not joined inside the bank, since the bar joins them. CRp and CRn are mirror images of each other about the middle of phi1.
+
+The bank repeats one column with its A and Z spines at its right. So the p and n halves of phi2 do not mirror each other but follow each other, and each half has the same neighbours: Z1 (outp) stands beside Sp3's straps of crpb and cmfb, and Z3 (cmfb) beside Sn2's straps of crnt and outn. So cmfb couples to outn there as outp couples to cmfb. The same order leaves cmfb about 0.22 fF more to crnt and to crnb than to crpt and crpb, and crpb 0.50 fF more to outp than crnb has to outn. In phase 1 the refresh nets sit at vocm and dt, so the former only loads cmfb. In phase 2 crpt and crnt carry the outputs and crpb and crnb are cmfb, and the two then cancel (phase 2 row of the table below).
+
+phi2 stands at the left so that the sinks' gates face phi1 and no output. With phi2 beside the sinks, the outn spine and plate at phi2's right edge added 0.08 fF to cmfb's coupling to outn.
+
+The refresh nets join the A spines of the two banks on met4 tracks over the tail. Every A spine of both banks rises to the same height and every track crosses both banks, so each refresh net crosses the same spines and both outputs' spines once. crpb and crpt lie below crnt and crnb, so each top-plate track has its own bottom-plate track beside it. phi1's second vocm spine rises with the A spines, so that crnt and crnb have a spine between them as crpb and crpt have dt's.
+
+The two-row sinks first coupled cmfb to outn 0.97 fF more than to outp, because the drain strap next to a mirror row picks up most of the coupling to that row's gates. `nmos_mirror` and `pmos_mirror` now take the drains and the middles in reverse order in every other row (see Generator change).
+
+## Coupling of the CMFB nets
+
+From `signoff extract signoff/integrator.toml ota`, summing every capacitor of `build/extracted/ota.spice` between the two nets. The cell before the resize is the tip of branch i12 before its sizing commit (bd2d519), extracted the same way in a scratch copy.
+
+| Coupling | Before, p side | Before, n side | Now, p side | Now, n side |
+|---|---|---|---|---|
+| cmfb to outp, to outn | 1.550 fF | 2.251 fF | 2.423 fF | 2.427 fF |
+| cmfb to crpt, to crnt | 0.098 fF | 0.741 fF | 0.128 fF | 0.345 fF |
+| cmfb to crpb, to crnb | 1.087 fF | 1.758 fF | 1.611 fF | 1.828 fF |
+| crpt to crpb, crnt to crnb | 6.785 fF | 4.548 fF | 4.911 fF | 5.020 fF |
+| crpb to outp, crnb to outn | 0.461 fF | 0.442 fF | 0.564 fF | 0.066 fF |
+| crpt to outp, crnt to outn | 1.027 fF | 1.096 fF | 1.932 fF | 2.009 fF |
+| phase 2: cmfb, crpb and crnb to outp and crpt, to outn and crnt | 9.309 fF | 8.451 fF | 8.273 fF | 8.209 fF |
+
+cmfb now couples to the two outputs within 0.004 fF, against 0.70 fF before. In phase 2, where the refresh capacitors stand in parallel with the sensing ones, the whole cmfb node couples to the two outputs within 0.064 fF, against 0.86 fF before. The refresh top and bottom plates differ by 0.11 fF, against 2.24 fF before. The same cell drawn with the mirrors' former strap order reads 1.943 fF and 2.912 fF from cmfb to outp and outn. With the cascodes halved (see Shorter cascodes), cmfb reads 2.424 fF and 2.427 fF.
 
 ## Area
 
 | Figure | Value | Plan |
 |---|---|---|
-| Area, signoff figure `ota.area_um2` | 2,224.8 um2 (63.78 um by 34.89 um) | 1,500 um2 (architecture, Budgets, Area) |
-| Wiring, signoff figure `ota.wiring_fF` | 570.7 fF | |
+| Area, signoff figure `ota.area_um2` | 2,898.6 um2 (96.67 um by 29.99 um) | 1,500 um2 (architecture, Budgets, Area) |
+| Wiring, signoff figure `ota.wiring_fF` | 744.0 fF | |
 
-The cell is 48 % over the plan, and 321.4 um2 (12.6 %) smaller than with eight single switches. The boxes of the blocks, each with its own ring, add up to 90 % of the cell:
+The cell is 93 % over the plan. It grew by 673.8 um2 from 2,224.8 um2 because the top mirror went from 15 to 23 units, the tail from 6 to 10 and the sinks from 8 to 12. The boxes of the blocks, each with its own ring, add up to 88 % of the cell:
 
 | Part | Box | Area | Share of the cell |
 |---|---|---|---|
-| Top mirror, 15 units | 60.84 um by 10.90 um | 663.2 um2 | 29.8 % |
-| Sinks, 8 units | 55.64 um by 7.28 um | 405.1 um2 | 18.2 % |
-| Switches, two banks of four with one inverter each | 18.25 um by 9.19 um each | 335.4 um2 | 15.1 % |
-| Tail mirror, 6 units | 43.40 um by 6.86 um | 297.7 um2 | 13.4 % |
-| RN and RP | 5.92 um by 14.23 um, 5.09 um by 14.83 um | 159.7 um2 | 7.2 % |
-| Input pair | 14.92 um by 6.86 um | 102.4 um2 | 4.6 % |
-| MNCD and MPCD with their rings | 2.85 um by 4.23 um, 2.81 um by 6.59 um | 30.6 um2 | 1.4 % |
-| CMFB capacitors, over RN and RP | 3.68 um by 3.68 um each | none of their own | |
-| Gaps between rings, the room to spare in rows 1, 2 and 4 and beside the pair, and the implant beyond the outer taps | | 230.7 um2 | 10.4 % |
+| Top mirror, 23 units | 90.60 um by 8.90 um | 806.3 um2 | 27.8 % |
+| Sinks, 12 units in two rows | 47.83 um by 13.70 um | 655.3 um2 | 22.6 % |
+| Tail mirror, 10 units | 67.88 um by 6.86 um | 465.7 um2 | 16.1 % |
+| Switches, two banks of four with one inverter each | 18.25 um by 9.19 um each | 335.4 um2 | 11.6 % |
+| RN and RP | 5.92 um by 14.23 um, 5.09 um by 14.83 um | 159.7 um2 | 5.5 % |
+| Input pair | 14.92 um by 6.86 um | 102.4 um2 | 3.5 % |
+| MNCD and MPCD with their rings | 2.85 um by 4.23 um, 2.81 um by 4.59 um | 25.0 um2 | 0.9 % |
+| CMFB capacitors, under the banks | 3.68 um by 3.68 um each | none of their own | |
+| The band under the banks, gaps between rings, the room right of MNCD and MPCD, and the implant beyond the outer taps | | 348.8 um2 | 12.0 % |
 
-The switches' share fell from 731.2 um2 to 335.4 um2. A bank of four is 2.2 times smaller than four single switches, because it has one inverter, two rings, and two spines a switch instead of four. The cell is now set by the top mirror, the sinks and the tail, which take 61 % of it, and by the height of RN and RP. In the top mirror 4 um of the 10.9 um row height is diffusion, and ten met2 straps take another 4.2 um, so a mirror that drops the straps of branches absent from a row is the next place to win area back.
+The three mirrors take 67 % of the cell. The top mirror alone sets the width of row 1, and its 10 met2 straps take 4.2 um of its 8.9 um height.
 
 ## Wiring
 
-From `signoff extract signoff/integrator.toml ota`, summing every capacitor that touches a net:
+From the same extraction, summing every capacitor that touches a net:
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
-| outp | 51.2 fF | outn | 45.4 fF |
-| fp | 38.5 fF | fn | 37.8 fF |
-| dt | 54.7 fF | cmfb | 50.0 fF |
-| inp | 9.0 fF | inn | 8.7 fF |
-| crpt | 17.4 fF | crnt | 15.5 fF |
-| crpb | 18.1 fF | crnb | 13.8 fF |
-| phi1 | 8.2 fF | phi2 | 8.3 fF |
+| outp | 68.6 fF | outn | 67.9 fF |
+| fp | 45.6 fF | fn | 44.5 fF |
+| dt | 78.7 fF | cmfb | 75.7 fF |
+| inp | 9.0 fF | inn | 8.8 fF |
+| crpt | 17.9 fF | crnt | 18.4 fF |
+| crpb | 16.8 fF | crnb | 16.7 fF |
+| phi1 | 8.1 fF | phi2 | 8.1 fF |
 
-The outputs couple to each other by 14.2 fF along their adjacent straps in the top mirror and the sinks. outp carries 5.8 fF more than outn, mostly from its neighbours ncas (8.6 fF) in the top mirror and pcas (7.4 fF) in the sinks, against 7.2 fF from dt on outn. The refresh nets of the p side carry 1.9 fF (top plates) and 4.3 fF (bottom plates) more than those of the n side, because their tracks run on to RP, past RN. With eight single switches the outputs carried 54.1 fF and 49.3 fF, dt 63.7 fF and cmfb 59.4 fF.
+The outputs couple to each other by 23.1 fF. In the top mirror the drain straps come in the order D_T, D_A, D_B, GC, so outn has 11.3 fF to dt and outp 12.2 fF to ncas. cmfb carries 25.7 fF more than before, and its new parts are the larger sinks, the met2 run under the capacitors to the sinks and the bar between the sensing sheets.
 
-## Schematic against the provisional netlist
+## Generator change
 
-The schematic has the devices, sizes and connections of the provisional netlist that the benches started from, with two changes. The sensing capacitors CCp and CCn have their top plate (met4) on cmfb and their bottom plate (met3) on the output, because the outputs reach them on met3 from the sinks and cmfb reaches them on met4. The bottom plate's parasitic capacitance therefore loads the outputs and not cmfb. The four switches of each clock share one inverter, I1N and I1P for phi1 with its output phi1b, and I2N and I2P for phi2 with phi2b, in place of one inverter a switch. The inverters are the generator's default 0.42 um and 0.84 um at 0.15 um, and each now drives the gates of four 0.84 um pfets. The switches keep their names and their connections. No size in `sizing/integrator.tcl` had to change.
-
-## Generator changes
-
-Three small extensions were made when the cell was added, each with tcltests in `tests/leyden/`:
-
-- `pmos_mirror` and `nmos_mirror` take `-diode NAME`, which runs that branch's drains to the G strap and leaves out its drain strap. The top mirror and the tail mirror each lose one strap, about 0.42 um of row height.
-- `mim_plain` draws the C3 block of `switch_boot` on its own, placeable by `leyden::place`.
-- `nmos_pair`, the mirrors and `switch_tg` return every met2 strap of each net (`straps`).
-
-For the banks, `switch_tg` takes `-count` (1 to 8) and returns its spines and rings. A count of 1 draws the same single switch as before. With 2 to 8 it draws a bank, and it refuses a device wider than 25.28 um in a bank, whose rings must reach the middle of every diffusion. Every sample cell of the library was rebuilt and compared with its GDS from before the change by a layer XOR, and all 21 were identical, as was `bias`.
+In `pmos_mirror` and `nmos_mirror` the drain straps above a row come in the order of `-branches`, nearest the row first, and the middle straps below it likewise. The strap next to a row picks up most of the coupling to the row's gates, and the one beside GC most of GC's. The second row, the fourth and so on now take the drains and the middles in reverse order, so that with an even number of rows every branch has the same strap neighbours. Drawn alone, the OTA's sinks had 0.24 fF from G to D_B and 1.21 fF to D_A before the change, and 0.72 fF to each after it. This figure comes from Magic's extraction with signoff's settings on the sinks drawn without the rest of the cell. One-row mirrors are unchanged. Of the library's samples, `mirror_3to1` and `nmirror_2to1` have two rows and changed, and both pass DRC, LVS and extraction again. Three tcltests in `tests/leyden/nmos_mirror.test` check the order of the nearest straps in each row for both branch orders and for three rows, and they fail on the former generator.
 
 ## Shorter cascodes
 
-The planned fault that halves the cascode lengths changes the top mirror, the tail, the sinks and both replicas. With `lpc` at 0.15 um and `lnc` at 0.25 um in a scratch copy, the cell still builds and passes DRC, LVS and extraction at 2,219.4 um2 and 551.7 fF. The sinks then end 4 um sooner, short of phi2's outn spine, so outn lands on the sinks' drain strap where it is run out to the right. RN's ring joins the sinks' ring round their corner on met1 for the same reason.
+The planned fault `tests/faults/ota_cascode_half_length.patch` no longer applied after the sizing commit, because its context held the former sizes. Its context now holds the current ones, and it still halves `lpc` to 0.15 um and `lnc` to 0.25 um. Applied to a scratch copy, the cell builds and passes DRC, LVS and extraction at 2,808.7 um2 and 713.4 fF, and its 262 gates are enclosed in 12 rings. RP's far end then lies right of MPCD, so vdd reaches it from MPCD's ring across and down rather than straight down.
+
+## Schematic
+
+No change to `schematic/ota.sch` was needed: it takes every count and size from `sizing/integrator.tcl`, and LVS matches it.
 
 ## What was run
 
 | Run | Result |
 |---|---|
-| `make layouts netlists`, and a layer XOR of every sample and `bias` against its GDS from before the change | all identical |
-| `make check-rings` | PASS; `ota` has 196 gates, all enclosed, in 12 rings |
-| `make unit` | 315 tcltests with 0 failed, 55 Python tests OK |
-| `signoff run signoff/integrator.toml --only drc,lvs,pex` | drc, lvs and pex PASS for `bias` and `ota` (46 devices and 12 ports match), SIGNOFF PARTIAL |
+| `signoff run signoff/integrator.toml --only drc,lvs,pex` | drc, lvs and pex PASS for `bias` and `ota`, SIGNOFF PARTIAL |
 | `signoff run signoff/library.toml --only drc,lvs,pex` | drc, lvs and pex PASS for all 21 samples, SIGNOFF PARTIAL |
-| the same integrator run with `lpc` 0.15 um and `lnc` 0.25 um, in a scratch copy | drc, lvs and pex PASS |
-| in a scratch copy, banks of 2 (`-nf 2 -l 0.3`), 8, and 8 at the widest devices (25.28 um, `-nf 3`), each against a hand-written netlist, and the ring-closure check on them | drc, lvs and pex PASS, rings PASS |
+| `make check-rings` | PASS, and `ota` has 262 gates, all enclosed, in 12 rings |
+| `make unit` | 318 tcltests with 0 failed, 55 Python tests OK |
+| `signoff extract signoff/integrator.toml ota`, on this cell, on bd2d519 and on this cell with the former mirror generator, in scratch copies for the last two | the coupling tables above |
+| the integrator run above with the cascode fault applied, in a scratch copy | drc, lvs and pex PASS, rings PASS |
 
-The benches `ota_dc` and `ota_step` are not written yet, so no figure of the OTA's gain, settling or CMFB was measured, and neither the full `signoff run` nor `make test` was run.
+The benches `ota_dc` and `ota_step` were not run on this layout, so the effect of the coupling on the output common mode was not measured, and neither the full `signoff run` nor `make test` was run.
