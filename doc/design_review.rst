@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` cell judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc`` and ``bias_dc`` benches, the OTA's ``ota_dc`` and ``ota_step`` benches, and the timing records in ``runs/``. R11 and R15 are covered by tests or runs that exist, and R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N3 and N5 are covered. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` and ``ota`` cells judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc``, ``bias_dc``, ``ota_dc`` and ``ota_step`` benches, the OTA's ``ota_cascode_half_length`` fault, and the timing records in ``runs/``. R7, R11 and R15 are covered by tests or runs that exist, and R1, R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N2, N3 and N5 are covered and N1 in part. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -18,7 +18,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - The switched-capacitor CMFB leaves the outputs without a DC path, so an operating point puts them near a rail and ``ota_dc`` reads a meaningless gain.
      - serious
      - ``ota_dc`` is a clocked transient at 3.2 MHz. A servo in the bench steps the differential output over about 11 levels from -0.5 V to +0.5 V, and the gain is taken from end-of-phase-2 samples with reltol at or below 1e-6 and vntol at or below 1e-9.
-     - ``benches/ota_dc.sp`` is written: 17 levels, a sampling servo and end-of-phase-2 samples with reltol 1e-6 and vntol 1e-9. Not built yet: the OTA. ``make hand-ota`` compares its gain at 0 V with gm Rout from the operating point at tt. On the OTA's schematic netlist with the reworked bias they read 63.35 dB and 63.25 dB (OTA bench figures, Hand comparison). 1/(1 - alpha) from ``integrator_tran`` waits for the integrator.
+     - In part. ``benches/ota_dc.sp`` runs the extracted ``bias`` and ``ota`` clocked at 3.2 MHz through 17 levels (the 11 and the three pairs 10 mV apart), with a sampling servo, end-of-phase-2 samples, reltol 1e-6 and vntol 1e-9. At tt ``make hand-ota`` reads gm Rout as 66.47 dB from the schematic's operating point, against 66.55 dB from ``ota_dc`` at 0 V (OTA figures, Hand comparison). The comparison with 1/(1 - alpha) from ``integrator_tran`` waits for the integrator.
    * - R2
      - A settling reference taken from a second, slower pass has another history. An earlier OLE decision can flip, and the figure then reads about 100 %.
      - serious
@@ -48,7 +48,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - Halving the cascode length costs only 3 dB to 6 dB of gain, so an OTA with a large margin still passes the 55 dB row.
      - serious
      - The design is not weakened to catch the fault. The halved and clean cases are measured at the worst corner and sample, and a miss is listed in ``signoff/pending`` with both figures.
-     - Not built yet: the OTA and the ``ota_cascode_half_length`` fault. The plan requires that [[fault]] entry, run alone.
+     - ``tests/faults/ota_cascode_half_length.patch`` and its [[fault]] entry in ``signoff/integrator.toml``, with ``fails = "spec:ota_gain"``. The OTA's short cascodes (0.3 um and 0.5 um, chosen for the drop) make the fault cost 12 dB to 14 dB. In ``signoff run signoff/integrator.toml`` the faulted OTA read 48.77 dB to 54.07 dB on the 40 samples against 61.00 dB to 68.11 dB clean, so the row catches it on every sample (OTA figures, Halved cascodes).
    * - R8
      - The constant-gm current rises about 3.6 times at 125 C and 1.62 V with low resistance (ff and ss), a crossing that the CI corners never reach.
      - serious
@@ -83,7 +83,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - With the top sources below the tail current, a folding node collapses while the OTA slews and the output slews on the small branch current.
      - minor
      - Each top source carries at least 1.2 times the tail current, counted in the current budget.
-     - Not built yet: the OTA and ``integrator_tran``. The plan requires ``integrator_tran`` at the crossings. The ratio itself can be drawn: the sample ``mirror_4to3`` makes 4/3 from whole units, and the row ``mirror_4to3_ratio`` of ``signoff/library.toml`` measures its output against 4/3 of the reference at every corner.
+     - In part. The tail takes its current from the top mirror's T branch, so each top source carries 1.25 times the tail from whole units of one common-centroid mirror, whatever the bias branches' spread (OTA figures, Circuit). ``ota_step`` slews at every corner and sample without a collapse of the folding nodes showing in its figures. Not built yet: ``integrator_tran``, which the plan requires at the crossings.
    * - R15
      - A fault patch that stops the build proves nothing (a 7-unit Cf refused by ``mim_array``), and the ring-closure check cannot see a deleted ring nested inside another ring of its kind.
      - minor
@@ -108,12 +108,12 @@ Before the bias, the OTA, the comparator and the estimator were designed, the pl
      - An open-loop ``ota_dc`` makes the OTA supply the CMFB refresh charge as a steady current, so it reads gm (Rout parallel 1/(fs Cr)), 54.8 dB for a 60 dB OTA with one 26 fF unit.
      - serious, checked
      - ``ota_dc`` holds the OTA in the integrator's own Cs and Cf connection, drives the input through Cs and takes the gain from end-of-phase-2 samples.
-     - ``benches/ota_dc.sp`` holds the OTA in that connection with bench capacitors. Not built yet: the OTA. The comparison with gm Rout is ``make hand-ota`` (see R1), and the comparison with 1/(1 - alpha) waits for ``integrator_tran``.
+     - In part. ``ota_dc`` holds the OTA in the integrator's own Cs and Cf connection with bench capacitors and samples at the end of phase 2. Its gain at 0 V agrees with gm Rout within 0.1 dB at tt (see R1). The comparison with 1/(1 - alpha) waits for ``integrator_tran``. No open-loop figure is printed.
    * - N2
      - Sweeps of the two output stacks read a differential gain drop of 4.7 % to 13.8 % at tt and up to 30 % at ss 125 C over plus or minus 0.25 V per side, although every device stays in saturation.
      - serious
      - The drop is budgeted from R(V) sweeps of the candidate stacks at tt, ss 125 C and the hot crossing before the OTA is laid out, and the topology is chosen from them.
-     - Not built yet: the OTA. The plan requires the sweeps in the OTA's report and ``ota_dc`` at every corner and sample.
+     - ``make ota-stacks`` sweeps R(V) of six candidate stacks at tt, ss 125 C and the hot crossing, and the topology and lengths were chosen from it (OTA figures, Gain-drop budget). ``ota_dc`` runs at every corner, on 40 samples and at the crossings. The drop stays above 2 % everywhere (4.49 % at tt, 9.63 % at ss, 3.57 % to 6.22 % on the samples), and the row ``integrator:spec:ota_gain_drop`` stays listed with the analysis.
    * - N3
      - ngspice ignores tc1 and tc2 of res_xhigh_po, whose body value depends on its own voltage, so the constant-gm current reads 1.03 times its tt value at ss where the coefficients give 1.61 times.
      - serious, checked

@@ -49,6 +49,8 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make hand-ota` | the OTA's gain at 0 V at tt from the operating point of its schematic netlist (gm of the input device times the two cascode stacks in parallel), beside the gain that `ota_dc` reads near 0 V |
 | `make bias-temperature` | `signoff run signoff/bias_temperature.toml`, the bias's rows with its resistor's temperature coefficients kept (see Resistor temperature) |
 | `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
+| `make ota-stacks` | R(V) of the OTA's candidate output stacks and their gain drop, with ideal bias, at tt, ss and the hot crossing (`benches/study/ota_stacks.py`); not part of `make test` |
+| `make ota-crossings` | `ota_dc` and `ota_step` on the extracted bias and OTA at the block's corners and crossings, one run a point; not part of `make test` |
 | `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
 
 ## Configurations
@@ -59,6 +61,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias and the OTA), and the rows of the bias and of the OTA's step |
 | `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
+| `signoff/ota_crossings.toml` | `ota_dc` and `ota_step` at the same points, run outside CI by `make ota-crossings` |
 
 The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`.
 
@@ -71,6 +74,19 @@ The bias's output branches and the copies of a core device that each one takes a
 | `ntop`, `ncas`, `pcas`, `pcmp1`, `pcmp2`, `ncmp1`, `ncmp2` | the branches, in the order of `bias_branches` |
 
 A new branch needs its entry in `bias_branches`, an instance and a pin in `schematic/bias.sch`, a load in `benches/bias_dc.sp` and a row in `signoff/bias.rows.toml`.
+
+The OTA (`ota`, sizes in the array `ota` of `sizing/integrator.tcl`) takes its currents from the bias's ntop, ncas and pcas branches. Its pins are in this order:
+
+| Pins | Meaning |
+|---|---|
+| `vdd`, `vss` | supply |
+| `inp`, `inn` | inputs, common mode 1.2 V |
+| `outp`, `outn` | outputs, common mode at `vocm` |
+| `vocm` | output common-mode reference, 0.8 V |
+| `phi1`, `phi2` | CMFB clocks: the refresh capacitors sample `vocm` in phase 1 and join the outputs in phase 2 |
+| `ntop`, `ncas`, `pcas` | to the bias branches of those names |
+
+The benches read its internal nets `dt` (the tail diode), `cmfb` (the sinks' gate) and `crpt`, `crpb`, `crnt`, `crnb` (the refresh capacitors' plates), so a redrawn OTA must keep those names.
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 

@@ -39,18 +39,18 @@ About 9.6 s of each run goes to reading the model library, so a bench that start
 
 ## The OTA benches
 
-Measured on 2026-12-22 with the benches of the commit "ota_dc and ota_step: the OTA's clocked gain and step benches", on an 8-core AMD EPYC machine shared with other work. The `ota` and `bias` netlists were written from their own branches' commits, as OTA bench figures describes, and the runs were at tt unless a row says otherwise.
+Measured on 2026-12-22 on an 8-core AMD EPYC machine shared with other work, at tt unless a row says otherwise. The schematic rows were run while the benches were written, on the OTA's first sizes. The extracted rows were run on the redrawn OTA ("Merge the OTA redrawn for its new sizes"), whose extraction lists every finger and dummy as its own device: 277 subcircuit instances in the OTA and 52 in the bias.
 
 | Run | Command | Cores | Wall time |
 |---|---|---|---|
-| `ota_dc`, one run alone | `taskset -c 4 ngspice -b run.sp` in a run folder written as signoff writes it, three times | 1 | 10.4 s, 10.4 s and 11.3 s |
-| `ota_dc`, 40 mismatch samples | `taskset -c 4,5 signoff sim signoff/integrator.toml ota_dc --schematic --corner tt` | 2 | 239 s |
-| `ota_dc`, one run at ss and at ff | the same with `--corner ss --samples 0` and `--corner ff --samples 0` | 2 | 11 s each |
-| `ota_step`, one run alone | `taskset -c 4 ngspice -b run.sp`, twice | 1 | 3.3 s and 4.0 s |
-| `ota_step`, 40 mismatch samples | `taskset -c 4,5 signoff sim signoff/integrator.toml ota_step --schematic --corner tt` | 2 | 70 s |
+| `ota_dc`, one run alone, schematic | `taskset -c 4 ngspice -b run.sp` in a run folder written as signoff writes it, three times | 1 | 10.4 s, 10.4 s and 11.3 s |
+| `ota_dc`, 40 mismatch samples, schematic | `taskset -c 4,5 signoff sim signoff/integrator.toml ota_dc --schematic --corner tt` | 2 | 239 s |
+| `ota_step`, one run alone, schematic | `taskset -c 4 ngspice -b run.sp`, twice | 1 | 3.3 s and 4.0 s |
+| `ota_dc`, one run alone, extracted | `taskset -c 7 ngspice -b run.sp` in signoff's run folder at tt | 1 | 54.0 s |
+| `ota_step`, one run alone, extracted | the same | 1 | 17.9 s |
+| spec of `signoff run signoff/integrator.toml` (bias_dc, ota_dc and ota_step on 40 samples each) | `taskset -c 0-7 signoff run signoff/integrator.toml` | 8 | 381 s |
+| faults of the same run (`ota_cascode_half_length` on ota_gain, 40 samples) | the same | 8 | 307 s |
 
-One `ota_dc` run is 40 clock periods (6 of warm-up and 2 at each of the 16 later levels) with reltol 1e-6 and vntol 1e-9. It took 20,609 time points, and about 90 % of its time went to the transient. The 43 runs of the plan's Build and CI section (3 corners and 40 samples) therefore take about 239 s x 43 / 40 = 257 s, or 4.3 minutes, on 2 cores, against the 4 minutes budgeted there. `ota_step` adds about 75 s for the same 43 runs.
-
-On the extracted netlists of the trial merge that OTA bench figures describes, one `ota_dc` run took 54 s alone on one core (`taskset -c 4 ngspice -b run.sp` in signoff's run folder at tt) and 56 s to 59 s under `signoff sim` at ss and ff, and one `ota_step` run 17 s to 19 s. The extraction lists every finger and dummy as its own device, 282 transistors in the bias and the OTA where their schematics have 66 instances of 200 fingers, with 394 capacitors. The 43 runs of `ota_dc` that signoff makes on the extracted netlists therefore take about 43 x 54 s / 2 = 19 minutes on 2 cores, and `ota_step` about 6 minutes more, far beyond the 4 minutes budgeted.
+One `ota_dc` run is 40 clock periods (6 of warm-up and 2 at each of the 16 later levels) with reltol 1e-6 and vntol 1e-9, and about 90 % of its time goes to the transient. On the extracted netlists the 40 samples of `ota_dc` take about 40 x 54 s / 2 = 18 minutes on 2 cores, `ota_step` about 6 minutes more, and the fault's 40 samples of `ota_dc` another 18 minutes. That is far beyond the plan's 4 minutes for `ota_dc` and 14 minutes for all the faults (design review R10), and the CI run on 2 cores is timed below.
 
 signoff includes the kit's model files one by one, and ngspice reads them in about 0.5 s (an `op` of the `ota_dc` deck took 0.55 s and 0.60 s). The 9.6 s of model reading in One ngspice transient comes from the combined library `sky130.lib.spice`, which only the project's own `make` targets load.
