@@ -1,11 +1,12 @@
 # Bias figures
 
-The block's constant-gm bias is the cell `bias`, drawn by `layout/cells/bias.tcl` with sizes from `sizing/integrator.tcl`. Its output branches and their copies come from the array `bias_branches` in the same file. These figures come from runs on 2026-12-21 on the working tree of the commit that gave the bias the OTA's branches ("bias: the branches that the OTA takes, read from bias_branches, in 701 um2"):
+The block's constant-gm bias is the cell `bias`, drawn by `layout/cells/bias.tcl` with sizes from `sizing/integrator.tcl`. Its output branches and their copies come from the array `bias_branches` in the same file. These figures come from runs on 2026-12-22 on the commit that merged the redrawn OTA ("Merge the OTA redrawn for its new sizes"), where ntop has two copies:
 
-- `signoff run signoff/integrator.toml`, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open (70 s on 2 cores). Every bias row that gates was met, and DRC, LVS and extraction passed. The stretch row `bias_gm_r_spread`, which gates nothing, was missed (see Mismatch).
+- `signoff run signoff/integrator.toml` on 8 cores, which ended SIGNOFF OPEN with only the rows listed in `signoff/pending` open. Every bias row that gates was met, and DRC, LVS and extraction passed. The stretch row `bias_gm_r_spread`, which gates nothing, was missed (see Mismatch).
 - `make bias-temperature` (`signoff/bias_temperature.toml`, 19 s on 2 cores) and `make bias-crossings` (`signoff/bias_crossings.toml`, 17 s on 2 cores), both SIGNOFF PASS.
 - `make hand-bias` and `make resistor-temp`.
-- `signoff sim signoff/integrator.toml bias_dc --corner tt --samples 300`, on this layout and on the one before it, for the mismatch figures.
+
+The 300-sample figures under Mismatch come from `signoff sim signoff/integrator.toml bias_dc --corner tt --samples 300` on 2026-12-21, on the layout with ntop of three copies ("bias: the branches that the OTA takes, read from bias_branches, in 701 um2") and on the one before it; they were not repeated for two copies.
 
 The bench is `benches/bias_dc.sp` on the extracted netlist. The figures were read from `build/signoff/*/report.json` and from the run logs under `build/signoff/*/spec/bias_dc/`.
 
@@ -17,10 +18,10 @@ The bench is `benches/bias_dc.sp` on the extracted netlist. The figures were rea
 | Core pfets | MP4 (diode on PG) and MP3, 1 to 1 | 0.42 um by 2 um, 2 fingers each |
 | Resistor | R1, res_xhigh_po, 2 segments of 0.35 um by 8 um in series | 117.8 kOhm at tt |
 | Sourced branches | pcas (2 copies), pcmp1 and pcmp2 (1 copy each), copies of MP4 | copies times the reference |
-| Sunk branches | ntop (3 copies), ncas (2 copies), ncmp1 and ncmp2 (1 copy each), copies of MN1 | copies times the reference |
+| Sunk branches | ntop (2 copies), ncas (2 copies), ncmp1 and ncmp2 (1 copy each), copies of MN1 | copies times the reference |
 | Start-up | MS1 pull-up on SU, gated by NG; MS2 pull-down on SU, a copy of MN1; MS3 injector from PG to vss, gated by SU | MS1 0.42 um by 15 um; MS3 one finger |
 
-A branch of k copies is k times the core device's fingers and carries k times the reference current, about 0.49 uA at tt. The branches are the ones the OTA now designed takes. ntop feeds the OTA's top mirror, ncas and pcas its cascode-gate replicas, and the cmp branches the comparators. The OTA's tail and its CMFB bias take their currents from its own top mirror, so the bias no longer sources a tail (ptail) or the CMFB's currents (pcmfb and ncmfb). This leaves seven branches of eleven copies where there were ten of one copy each, and 4 fewer pfet fingers against 4 more nfet fingers.
+A branch of k copies is k times the core device's fingers and carries k times the reference current, about 0.49 uA at tt. The branches are the ones the OTA now designed takes. ntop feeds the OTA's top mirror, ncas and pcas its cascode-gate replicas, and the cmp branches the comparators. The OTA's tail and its CMFB bias take their currents from its own top mirror, so the bias no longer sources a tail (ptail) or the CMFB's currents (pcmfb and ncmfb). This leaves seven branches of ten copies where there were ten of one copy each. ntop first had three copies; it has two since the OTA's units were made smaller (OTA figures, Circuit).
 
 With no current, NG is at 0 V, so MS1 pulls SU up and MS3 pulls PG down, which turns the pfets on. Once the reference runs, MS2 sinks more than the long MS1 can give, SU falls to 9.2 mV at tt and MS3 carries 66 fA (`make hand-bias`, on the schematic netlist). MS1 keeps drawing its small current, the `startup_na` figure below. Its source is the pin `vstart`, so the start-up can be supplied apart from the core; the bench ties it to vdd.
 
@@ -29,7 +30,7 @@ With no current, NG is at 0 V, so MS1 pulls SU up and MS3 pulls PG down, which t
 | Figure | Value | Plan |
 |---|---|---|
 | Area, signoff figure `bias.area_um2` | 701.3 um2 (30.82 um by 22.76 um) | about 600 um2 (architecture, Budgets, Area) |
-| Wiring, `bias.wiring_fF` | 160.1 fF | |
+| Wiring, `bias.wiring_fF` | 158.7 fF | |
 
 The cell was 838.0 um2 with the ten branches. Three changes took the area down:
 
@@ -57,13 +58,13 @@ Kit's resistor model, `signoff run signoff/integrator.toml` and `make bias-cross
 
 | Point | Process, vdd, temperature, resistor | Reference, kit model | Reference, tc copy | Supply, tc copy |
 |---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C, nominal | 0.487 uA | 0.490 uA | 6.62 uA |
-| ss | ss, 1.62 V, 125 C, high | 0.539 uA | 0.730 uA | 9.63 uA |
-| ff | ff, 1.98 V, -40 C, low | 0.491 uA | 0.414 uA | 5.81 uA |
-| tt_cold | tt, 1.80 V, -40 C, nominal | 0.394 uA | 0.330 uA | 4.48 uA |
-| tt_hot | tt, 1.80 V, 125 C, nominal | 0.638 uA | 0.848 uA | 11.39 uA |
+| tt | tt, 1.80 V, 27 C, nominal | 0.487 uA | 0.490 uA | 6.11 uA |
+| ss | ss, 1.62 V, 125 C, high | 0.539 uA | 0.730 uA | 8.89 uA |
+| ff | ff, 1.98 V, -40 C, low | 0.491 uA | 0.414 uA | 5.36 uA |
+| tt_cold | tt, 1.80 V, -40 C, nominal | 0.394 uA | 0.330 uA | 4.13 uA |
+| tt_hot | tt, 1.80 V, 125 C, nominal | 0.638 uA | 0.848 uA | 10.51 uA |
 
-The supply figure is every current the cell draws from vdd and from its users: the core, the start-up and the eleven copies of the seven branches, 13 reference currents in all against 12 with the ten branches. It is 6.59 uA at tt on the kit's model against the row's 12 uA.
+The supply figure is every current the cell draws from vdd and from its users: the core, the start-up and the ten copies of the seven branches, 12 reference currents in all. It is 6.07 uA at tt on the kit's model against the row's 12 uA.
 
 The sunk branches run 2.7 % to 8.5 % above their copies of the reference at tt, ss and ff (`signoff run signoff/integrator.toml`), up to 9.7 % at ff_high with the kit's model and 10.4 % with the tc copy. The sourced ones stay within 0.32 %. The sunk copies of MN1 see 1.05 V of drain against MN1's 0.63 V (NG at tt, `make hand-bias`), and at L = 2 um their channel-length modulation gives the excess, which is the same for every copy count. The rows hold every branch within 15 %.
 
@@ -73,12 +74,12 @@ These four points are the crossings of the architecture (Specification): ss at -
 
 | Crossing | Reference, kit model | Reference, tc copy | Against tt, tc copy | Supply, tc copy | Start-up current | Started, hard and ramp | Start time, hard |
 |---|---|---|---|---|---|---|---|
-| ss_cold: ss, 1.62 V, -40 C, high | 0.323 uA | 0.268 uA | 0.55 | 3.55 uA | 2.6 nA | yes, yes | 0.23 us |
-| ff_hot: ff, 1.62 V, 125 C, low | 0.741 uA | 0.968 uA | 1.98 | 12.81 uA | 65 nA | yes, yes | 0.09 us |
-| ss_low: ss, 1.62 V, 125 C, low | 0.761 uA | 0.998 uA | 2.04 | 13.11 uA | 25 nA | yes, yes | 0.14 us |
-| ff_high: ff, 1.98 V, -40 C, high | 0.349 uA | 0.290 uA | 0.59 | 4.17 uA | 177 nA | yes, yes | 0.04 us |
+| ss_cold: ss, 1.62 V, -40 C, high | 0.323 uA | 0.268 uA | 0.55 | 3.27 uA | 2.6 nA | yes, yes | 0.25 us |
+| ff_hot: ff, 1.62 V, 125 C, low | 0.741 uA | 0.968 uA | 1.98 | 11.82 uA | 65 nA | yes, yes | 0.10 us |
+| ss_low: ss, 1.62 V, 125 C, low | 0.761 uA | 0.998 uA | 2.04 | 12.10 uA | 25 nA | yes, yes | 0.15 us |
+| ff_high: ff, 1.98 V, -40 C, high | 0.349 uA | 0.290 uA | 0.59 | 3.85 uA | 177 nA | yes, yes | 0.05 us |
 
-The start-up current and start time are from the tc copy; the kit's model gives 2.2 nA to 170 nA and 0.04 us to 0.23 us. The bias started at every point, from the hard start and from the 10 us ramp, with both models. The supply row is judged at tt only, and at the two hot, low-resistance crossings the cell draws 12.8 uA and 13.1 uA.
+The start-up current and start time are from the tc copy; the kit's model gives 2.2 nA to 170 nA and 0.05 us to 0.25 us. The bias started at every point, from the hard start and from the 10 us ramp, with both models. The supply row is judged at tt only, and at the two hot, low-resistance crossings the cell draws 11.8 uA and 12.1 uA.
 
 The current rises about 2.0 times at the hot, low-resistance crossings, where the plan (design review R8) assumed 3.6 times for a reference in strong inversion. The reference runs near weak inversion, where the current follows T/R and not 1/(mu R^2) (see Hand comparisons). The block's bias-scaled current, budgeted at 60 uA at tt, would then reach about 122 uA there. At the cold, high-resistance crossings the current is 0.55 times its tt value, where the plan's slewing estimate (architecture, Budgets, Settling) took 0.37 times.
 
@@ -90,13 +91,13 @@ The start time is from vdd stepping in 1 ns to the sourced branch pcmp1 (one cop
 
 | Figure | Spread | Row |
 |---|---|---|
-| Reference | 0.351 uA to 0.613 uA, sigma over mean 11.0 % | `bias_reference_spread` at most 15 % (stretch) |
-| gm R | 0.781 to 1.256, sigma 0.103 | `bias_gm_r_spread` at most 0.1 (stretch), missed |
-| Sourced branches against their copies of the reference | sigma 5.2 % to 6.1 % | |
-| Sunk branches against their copies of the reference | sigma 8.2 % to 10.6 % | |
-| Start time, hard start | 0.07 us to 0.30 us | |
+| Reference | 0.393 uA to 0.579 uA, sigma over mean 9.4 % | `bias_reference_spread` at most 15 % (stretch) |
+| gm R | 0.796 to 1.302, sigma 0.114 | `bias_gm_r_spread` at most 0.1 (stretch), missed |
+| Sourced branches against their copies of the reference | sigma 4.6 % to 5.0 % | |
+| Sunk branches against their copies of the reference | sigma 5.7 % to 8.6 % | |
+| Start time, hard start | 0.08 us to 0.44 us | |
 
-The spread of gm R was 0.097 over the 40 samples of the layout with ten branches, and it is 0.103 now. The circuit that sets it (the core, pcmp2 and the replica) did not change, but the extracted netlist lists its devices in another order, so each sample draws other mismatch values for them. Over 300 samples (`signoff sim ... --samples 300`) gm R spreads by 0.112 on this layout and by 0.111 on the layout with ten branches, and the reference by 11.4 % and 11.0 %. The stretch row was met by the small sample before and is missed by both layouts with more samples.
+The spread of gm R was 0.097 over the 40 samples of the layout with ten branches, 0.103 with ntop of three copies and 0.114 now. The circuit that sets it (the core, pcmp2 and the replica) did not change, but the extracted netlist lists its devices in another order, so each sample draws other mismatch values for them. Over 300 samples (`signoff sim ... --samples 300`) gm R spreads by 0.112 on this layout and by 0.111 on the layout with ten branches, and the reference by 11.4 % and 11.0 %. The stretch row was met by the small sample before and is missed by both layouts with more samples.
 
 The spread of the reference was not broken down by device. The core's devices are small (MP3 and MP4 1.68 um2 each, MN1 2.52 um2, MN2 10.1 um2, the resistor 5.6 um2), and larger ones would narrow both spreads at the cost of area. The spread of a branch is its mirror error against the reference, and with it the reference's own pfet or nfet, so a branch of more copies spreads less only as far as its own devices are concerned. A user that needs a tighter current mirrors more copies or scales the devices.
 
