@@ -96,7 +96,7 @@ From the same runs.
 
 The step rows are met at the three corners and missed on the samples. The step is slew-limited. The tail carries 7.84 uA at tt, so each output slews on 3.92 uA into about 0.45 pF (the load, Cf in series with Cs, the CMFB capacitors and the extracted wiring), and the slew takes 55 ns to 70 ns of the 146 ns. A sample whose bias current is 25 % low (sample 4 draws 18.3 uA) slews for 100 ns and is left 1.16 % from its final value. The first design (the `small_tail` candidate above) had a tail of 5.88 uA and read 0.34 % at tt on its extracted layout, which is why the tail was made larger. A tail larger still does not fit the OTA's 30 uA with each top source carrying at least 1.2 times the tail, and the whole mirror drawn from whole units. What would bring the samples in is a bias whose reference spreads less, which needs larger core devices in the bias.
 
-The output common mode sits up to 20 mV from vocm on some samples, in `ota_dc` (cm_error_mv) as in `ota_step`, so it is a static offset and not a slow recovery from the step. The SC CMFB settles where the refresh capacitors carry the same voltage in both phases, so the output common mode is off vocm by exactly the difference between the gate voltage that the sinks need and the tail diode's voltage that the refresh capacitors sample. The sinks' needed current is the top mirror's output less half the tail, so mismatch of the top mirror against its one-unit reference, and of the tail against its feed, shows directly in the common mode. The 10 mV row was met at the corners. The cmfb node's coupling to the two outputs was made equal in the layout (2.423 fF and 2.427 fF, OTA layout figures), so that a differential step puts no net charge on it.
+The output common mode sits up to 20 mV from vocm on some samples, in `ota_dc` (cm_error_mv) as in `ota_step`, so it is a static offset and not a slow recovery from the step. The SC CMFB settles where the refresh capacitors carry the same voltage in both phases, so the output common mode is off vocm by exactly the difference between the gate voltage that the sinks need and the tail diode's voltage that the refresh capacitors sample. The sinks' needed current is the top mirror's output less half the tail, so mismatch of the top mirror against its one-unit reference, and of the tail against its feed, shows directly in the common mode. The 10 mV row was met at the corners. The cmfb node's coupling to the two outputs was made equal in the layout (2.423 fF and 2.427 fF, OTA layout), so that a differential step puts no net charge on it.
 
 ## Hand comparison
 
@@ -110,7 +110,7 @@ The two agree within 0.1 dB (run of `make hand-ota` on the same tree).
 
 ## Halved cascodes
 
-The fault `ota_cascode_half_length` (`tests/faults/ota_cascode_half_length.patch`) halves the pfet cascodes to 0.15 um and the nfet cascodes to 0.25 um. In the same `signoff run` the faulted OTA read 48.77 dB to 54.07 dB on the 40 samples, against 61.00 dB to 68.11 dB clean, so ota_gain catches it on every sample. The layout with halved cascodes passes DRC and LVS (OTA layout figures). Because the design uses short cascodes to keep the drop down, halving them costs 12 dB to 14 dB here, not the 3 dB to 6 dB that design review R7 found for long ones.
+The fault `ota_cascode_half_length` (`tests/faults/ota_cascode_half_length.patch`) halves the pfet cascodes to 0.15 um and the nfet cascodes to 0.25 um. In the same `signoff run` the faulted OTA read 48.77 dB to 54.07 dB on the 40 samples, against 61.00 dB to 68.11 dB clean, so ota_gain catches it on every sample. The layout with halved cascodes passes DRC and LVS (OTA layout). Because the design uses short cascodes to keep the drop down, halving them costs 12 dB to 14 dB here, not the 3 dB to 6 dB that design review R7 found for long ones.
 
 ## Crossings
 
