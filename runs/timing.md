@@ -25,6 +25,18 @@ Measured on 2026-12-21 on a clean clone of main at commit "switch_tg and switch_
 
 The library run now covers fourteen sample cells and the benches `mos_dc`, `mim_ratio` (40 mismatch samples), `pair_dc`, `mirror_dc`, `switch_ron` and `switch_track`, with the `guard_ring_deleted` and `cf_short_unit` faults. Its 251 s is within the 5 minutes that the plan's Build and CI section gives the library sign-off, with about 50 s to spare; the next bench added to the library run has to fit in that or the budget has to be met another way. The integrator run only finds its benches and layouts missing, so its time says nothing yet about the block's budget.
 
+Measured on 2026-12-22 on a clean clone of the OTA's branch at commit "OTA: figures, crossings, hand and fault records, pending rows and review rows", with `taskset -c 0,1 ./.ci/run` on the 8-core AMD EPYC host:
+
+| Run | Cores | Wall time |
+|---|---|---|
+| Whole CI | 2 | 3,259 s (54 min) |
+| Library sign-off, inside that CI run | 2 | 145 s, of which spec 133 s and faults 12 s |
+| Integrator sign-off, inside that CI run | 2 | 2,959 s, of which spec 1,672 s and faults 1,286 s |
+| Bias with the resistor's temperature coefficients, inside that CI run | 2 | 22 s |
+| Device stress, inside that CI run | 2 | 87 s for the three cases |
+
+The integrator's spec runs `bias_dc`, `ota_dc` and `ota_step` on 40 samples each on the extracted netlists, and its fault runs `ota_dc` on 40 more. The whole CI is now within 6 minutes of the plan's 60 minutes on 2 cores, before `integrator_tran`, the comparator and the estimator have any bench, so the plan's budget (design review R10) does not hold. The OTA's benches are the reason: one `ota_dc` run on the extracted netlists takes 54 s where the plan expected about 10 s (see The OTA benches).
+
 ## One ngspice transient
 
 `make time-ngspice` runs `benches/timing/inverter_tran.sp` (four inverters of nfet_01v8 and pfet_01v8, a 50 fF load, 10 periods at 3.2 MHz with a 0.05 ns step) with one thread on `libs.tech/combined/sky130.lib.spice` at tt. It printed `delay_ns = 0.259109`.
