@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 nmirror_4to1 nmirror_2to1 tg_1x tg_2x boot_1x boot_2x res_10k res_100k
 GATELESS_CELLS := mim_csf mim_ab res_10k res_100k
-INTEGRATOR_CELLS := bias
+INTEGRATOR_CELLS := bias ota
 CELLS := $(LIBRARY_CELLS) $(INTEGRATOR_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)
@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,7 +29,7 @@ test: unit check-rings signoff bias-temperature check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 
 # Layout: Magic writes build/mag/CELL.mag and build/gds/CELL.gds
 build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) $(wildcard sizing/*.tcl)
@@ -81,6 +81,11 @@ build/netlist/bias_replica.spice: sizing/integrator.tcl
 	@mkdir -p build/netlist
 	@echo 'source sizing/integrator.tcl; puts "* Replica of MN1, written from sizing/integrator.tcl\n.subckt bias_replica d g s b\nXM d g s b sky130_fd_pr__nfet_01v8 L=$$bias(ln) W=$$bias(wn) nf=1 m=$$bias(fingers)\n.ends"' | tclsh > $@
 
+# The copies of each bias branch, which bias_dc reads as vectors
+build/netlist/bias_branches.spice: sizing/integrator.tcl
+	@mkdir -p build/netlist
+	@echo 'source sizing/integrator.tcl; puts "* Copies of each bias branch, written from sizing/integrator.tcl"; foreach name [lsort [array names bias_branches]] {puts ".csparam copies_$$name = $$bias_branches($$name)"}' | tclsh > $@
+
 # Unit tests
 unit: layouts
 	@mkdir -p build
@@ -107,12 +112,22 @@ signoff: layouts netlists
 # The bias with its resistor's temperature coefficients, which ngspice
 # drops from the kit's model (design review N3), at the corners and the
 # crossings of its own configuration
+# Outside CI: R(V) of the OTA candidates' output stacks with ideal bias
+ota-stacks:
+	@$(PYTHON) benches/study/ota_stacks.py --folder build/ota_stacks
+
+# Outside CI: the OTA's benches at the corners and crossings, no samples
+ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice build/netlist/bias_branches.spice
+	@for bench in ota_dc ota_step; do \
+		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
+	done
+
 # Outside CI: the bias with the kit's resistor model at the crossings
-bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_crossings.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
-bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_temperature.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_temperature.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
@@ -152,6 +167,16 @@ hand-bias: build/netlist/bias.spice
 	@grep -q '^XR1 a b sub sky130_fd_pr__res_xhigh_po' build/hand/bias_resistor.spice || \
 		{ echo 'hand-bias: no res_xhigh_po instance XR1 in $<'; exit 1; }
 	@$(MAKE) --no-print-directory hand-run DECK=bias_iref CELL=bias
+
+# The OTA's gain at 0 V from its operating point against gm Rout, and
+# beside it the gain that ota_dc reads near 0 V, both at tt on the
+# schematic netlists
+hand-ota: build/netlist/bias.spice build/netlist/ota.spice
+	@$(MAKE) --no-print-directory hand-run DECK=ota_gain CELL="bias ota"
+	@{ head -n 1 benches/ota_dc.sp; echo '.include models.spice'; echo '.include bias.spice'; \
+		echo '.include ota.spice'; echo '.param vdd=1.8'; tail -n +2 benches/ota_dc.sp; } > build/hand/ota_dc.sp
+	@cd build/hand && ngspice -b ota_dc.sp > ota_dc.log 2>&1; status=$$?; \
+		grep -E '^gain_centre_db = [-0-9]' ota_dc.log || { echo 'hand-ota: ota_dc printed no gain_centre_db'; exit 1; }; exit $$status
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise
