@@ -38,3 +38,5 @@ The mirrors are biased as stacked-diode cascodes, with the output held at the re
 The output resistance of `mirror_4to3` at tt was compared with the operating point of its schematic netlist, with `make hand-mirror` (`benches/hand/mirror_rout.sp` at tt on the kit's combined library). The output cascode has gm of 136.3 uS, gmb of 23.0 uS and ro of 1.092 MOhm, and the source device ro of 1.041 MOhm, so (gm + gmb) ro ro gives 181.1 MOhm. The same schematic netlist measured 181.2 MOhm over 0.2 V, and the extracted netlist 167.3 MOhm, 8 % below the hand value.
 
 The mirror figures above were taken with two faults of the measurement, which were corrected later. The bench passed currents on as six-digit text, and the hand run lacked the kit's ngspice initialisation. The re-measured figures, with the extracted `mirror_4to3` 1.4 % above its hand value, are in nfet mirror figures, pfet samples re-measured.
+
+The commit "Mirrors: every other row takes its drain and middle straps in reverse order" changed the layout of `mirror_3to1`, whose second row now runs its straps the other way. In the library sign-off of the CI run on 2026-12-22 (Measured run times, CI and sign-off) its area is unchanged at 364.9 um2, its wiring is 137.2 fF and its ratio row is still met; the other figures above were not measured again.
