@@ -59,4 +59,4 @@ The bench passed the currents at dv = 0 and at dv = -0.1 V from one operating po
 
 The hand runs read the kit's model library without the kit's ngspice initialisation, whose hsa mode ngspice needs to model a device of several fingers as the kit means. Every simulation of the sign-off run was in that mode, as its logs state. `make hand-mirror` now copies the kit's initialisation file into its folder. At tt the output cascode of `mirror_4to3` then has gm of 167.8 uS, gmb of 27.1 uS and ro of 0.947 MOhm, and the source device ro of 0.880 MOhm, so (gm + gmb) ro ro gives 162.3 MOhm. The schematic netlist measured 167.6 MOhm over 0.2 V, and the extracted netlist 164.6 MOhm, 1.8 % below the schematic and 1.4 % above the hand value. `make hand-switch` gave the same figures as before, because every device of `tg_1x` has one finger.
 
-The commit "Mirrors: every other row takes its drain and middle straps in reverse order" changed the layout of `nmirror_2to1`, whose second row now runs its straps the other way. In the library sign-off of the CI run on 2026-12-22 (Measured run times, CI and sign-off) its area is unchanged at 820.7 um2, its wiring is 141.3 fF, and its ratio spread over the 40 samples reads 0.68 where the figures above read 0.78, because the extracted devices come in another order and draw other mismatch values. The other figures above were not measured again.
+The commit "Mirrors: every other row takes its drain and middle straps in reverse order" changed the layout of `nmirror_2to1`, whose second row now runs its straps the other way. In the library sign-off of the CI run on 2026-12-22 (Measured run times, CI and sign-off) its area is unchanged at 820.7 um2, its wiring is 141.3 fF, and its ratio spread over the 40 samples reads 0.68 where the figures above read 0.78. The difference was not analysed; the extracted devices now come in another order, so each sample draws other mismatch values. The other figures above were not measured again.
