@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings estimator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,7 +29,7 @@ test: unit check-rings signoff bias-temperature check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice build/netlist/bias_branches.spice
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice
 
 # Layout: Magic writes build/mag/CELL.mag and build/gds/CELL.gds
 build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) $(wildcard sizing/*.tcl)
@@ -117,17 +117,22 @@ ota-stacks:
 	@$(PYTHON) benches/study/ota_stacks.py --folder build/ota_stacks
 
 # Outside CI: the OTA's benches at the corners and crossings, no samples
-ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice build/netlist/bias_branches.spice
+ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice
 	@for bench in ota_dc ota_step; do \
 		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
 	done
 
+estimator-crossings: $(foreach cell,bias comparator estimator,build/gds/$(cell).gds build/netlist/$(cell).spice)
+	@for bench in comparator estimator_dc; do \
+		signoff sim signoff/estimator_crossings.toml $$bench --samples 0 || exit 1; \
+	done
+
 # Outside CI: the bias with the kit's resistor model at the crossings
-bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
+bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
 	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_crossings.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
-bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
+bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
 	@start=$$(date +%s); signoff run signoff/bias_temperature.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_temperature.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
