@@ -69,3 +69,13 @@ array set ota {
     swn   0.42
     swp   0.84
 }
+
+# Overload estimator. Eight MIM capacitors of one unit of cunit a side,
+# their bottom plates switched by two banks of six transmission gates
+# (phi1d to the signals, phi2d to the phase-2 levels) and their top plates
+# reset by a bank of four (phi2), every gate of swn and swp.
+array set estimator {
+    cunit 3.4
+    swn   0.42
+    swp   0.84
+}
