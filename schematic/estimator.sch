@@ -468,8 +468,8 @@ C {devices/lab_pin.sym} 170 570 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 130 600 0 0 {name=l150 lab=phi2}
 C {devices/lab_pin.sym} 170 630 0 0 {name=l151 lab=phi2b}
 C {devices/lab_pin.sym} 170 600 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=SRopN
-W="tcleval($estimator(swn))"
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=SRdummy1N
+W="tcleval($estimator(rwn))"
 L="0.15"
 nf=1
 mult="1"
@@ -478,22 +478,22 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 570 0 0 {name=l153 lab=vcmi}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l154 lab=phi2}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l155 lab=op}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l155 lab=vcmi}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 600 0 0 {name=SRopP
-W="tcleval($estimator(swp))"
+C {sky130_fd_pr/pfet_01v8.sym} 450 600 0 0 {name=SRdummy1P
+W="tcleval($estimator(rwp))"
 L="0.15"
 nf=1
 mult="1"
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 570 0 0 {name=l157 lab=op}
+C {devices/lab_pin.sym} 470 570 0 0 {name=l157 lab=vcmi}
 C {devices/lab_pin.sym} 430 600 0 0 {name=l158 lab=phi2b}
 C {devices/lab_pin.sym} 470 630 0 0 {name=l159 lab=vcmi}
 C {devices/lab_pin.sym} 470 600 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=SRunN
-W="tcleval($estimator(swn))"
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=SRopN
+W="tcleval($estimator(rwn))"
 L="0.15"
 nf=1
 mult="1"
@@ -502,22 +502,22 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 570 0 0 {name=l161 lab=vcmi}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l162 lab=phi2}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l163 lab=un}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l163 lab=op}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=SRunP
-W="tcleval($estimator(swp))"
+C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=SRopP
+W="tcleval($estimator(rwp))"
 L="0.15"
 nf=1
 mult="1"
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 570 0 0 {name=l165 lab=un}
+C {devices/lab_pin.sym} 770 570 0 0 {name=l165 lab=op}
 C {devices/lab_pin.sym} 730 600 0 0 {name=l166 lab=phi2b}
 C {devices/lab_pin.sym} 770 630 0 0 {name=l167 lab=vcmi}
 C {devices/lab_pin.sym} 770 600 0 0 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=SRupN
-W="tcleval($estimator(swn))"
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=SRonN
+W="tcleval($estimator(rwn))"
 L="0.15"
 nf=1
 mult="1"
@@ -526,22 +526,22 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 570 0 0 {name=l169 lab=vcmi}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l170 lab=phi2}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l171 lab=up}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l171 lab=on}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 600 0 0 {name=SRupP
-W="tcleval($estimator(swp))"
+C {sky130_fd_pr/pfet_01v8.sym} 1050 600 0 0 {name=SRonP
+W="tcleval($estimator(rwp))"
 L="0.15"
 nf=1
 mult="1"
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1070 570 0 0 {name=l173 lab=up}
+C {devices/lab_pin.sym} 1070 570 0 0 {name=l173 lab=on}
 C {devices/lab_pin.sym} 1030 600 0 0 {name=l174 lab=phi2b}
 C {devices/lab_pin.sym} 1070 630 0 0 {name=l175 lab=vcmi}
 C {devices/lab_pin.sym} 1070 600 0 0 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=SRonN
-W="tcleval($estimator(swn))"
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=SRdummy4N
+W="tcleval($estimator(rwn))"
 L="0.15"
 nf=1
 mult="1"
@@ -550,21 +550,94 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l177 lab=vcmi}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l178 lab=phi2}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l179 lab=on}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l179 lab=vcmi}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 600 0 0 {name=SRonP
-W="tcleval($estimator(swp))"
+C {sky130_fd_pr/pfet_01v8.sym} 1350 600 0 0 {name=SRdummy4P
+W="tcleval($estimator(rwp))"
 L="0.15"
 nf=1
 mult="1"
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1370 570 0 0 {name=l181 lab=on}
+C {devices/lab_pin.sym} 1370 570 0 0 {name=l181 lab=vcmi}
 C {devices/lab_pin.sym} 1330 600 0 0 {name=l182 lab=phi2b}
 C {devices/lab_pin.sym} 1370 630 0 0 {name=l183 lab=vcmi}
 C {devices/lab_pin.sym} 1370 600 0 0 {name=l184 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=SRupN
+W="tcleval($estimator(rwn))"
+L="0.15"
+nf=1
+mult="1"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l185 lab=vcmi}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l186 lab=phi2}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l187 lab=up}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 600 0 0 {name=SRupP
+W="tcleval($estimator(rwp))"
+L="0.15"
+nf=1
+mult="1"
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1670 570 0 0 {name=l189 lab=up}
+C {devices/lab_pin.sym} 1630 600 0 0 {name=l190 lab=phi2b}
+C {devices/lab_pin.sym} 1670 630 0 0 {name=l191 lab=vcmi}
+C {devices/lab_pin.sym} 1670 600 0 0 {name=l192 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=SRunN
+W="tcleval($estimator(rwn))"
+L="0.15"
+nf=1
+mult="1"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l193 lab=vcmi}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l194 lab=phi2}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l195 lab=un}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 600 0 0 {name=SRunP
+W="tcleval($estimator(rwp))"
+L="0.15"
+nf=1
+mult="1"
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1970 570 0 0 {name=l197 lab=un}
+C {devices/lab_pin.sym} 1930 600 0 0 {name=l198 lab=phi2b}
+C {devices/lab_pin.sym} 1970 630 0 0 {name=l199 lab=vcmi}
+C {devices/lab_pin.sym} 1970 600 0 0 {name=l200 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=SRdummy7N
+W="tcleval($estimator(rwn))"
+L="0.15"
+nf=1
+mult="1"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l201 lab=vcmi}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l202 lab=phi2}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l203 lab=vcmi}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 600 0 0 {name=SRdummy7P
+W="tcleval($estimator(rwp))"
+L="0.15"
+nf=1
+mult="1"
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2270 570 0 0 {name=l205 lab=vcmi}
+C {devices/lab_pin.sym} 2230 600 0 0 {name=l206 lab=phi2b}
+C {devices/lab_pin.sym} 2270 630 0 0 {name=l207 lab=vcmi}
+C {devices/lab_pin.sym} 2270 600 0 0 {name=l208 lab=vdd}
 T {Overload estimator: eight MIM units of cunit from sizing/integrator.tcl, their bottom plates switched
-to the signals by phi1d and to the phase-2 levels by phi2d, their top plates reset to vcmi by phi2.
+to the signals by phi1d and to the phase-2 levels by phi2d (gates of swn and swp), their top plates
+reset to vcmi by phi2 (gates of rwn and rwp).
 Each clock drives a switch_tg bank through its own inverter (I1, I2, IR) of the generator's
-default 0.42 um and 0.84 um.} -400 -500 0 0 0.3 0.3 {}
+default 0.42 um and 0.84 um. The reset bank's first, middle and last gates are dummies on vcmi.} -400 -500 0 0 0.3 0.3 {}

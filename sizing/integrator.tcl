@@ -71,11 +71,17 @@ array set ota {
 }
 
 # Overload estimator. Eight MIM capacitors of one unit of cunit a side,
-# their bottom plates switched by two banks of six transmission gates
-# (phi1d to the signals, phi2d to the phase-2 levels) and their top plates
-# reset by a bank of four (phi2), every gate of swn and swp.
+# their bottom plates switched by two banks of six transmission gates of
+# swn and swp (phi1d to the signals, phi2d to the phase-2 levels) and
+# their top plates reset to vcmi by a bank of rwn and rwp (phi2). The
+# bottom-plate gates pass levels near mid-rail, where the smallest gates
+# leave the plates unsettled at ss, -40 C and 1.62 V (the trip point moved
+# by up to 63 mV on the extracted cell), so they are the size of tg_1x.
+# The reset gates pass vcmi, which their pfet passes at every corner.
 array set estimator {
     cunit 3.4
-    swn   0.42
-    swp   0.84
+    swn   1.0
+    swp   2.0
+    rwn   0.42
+    rwp   0.84
 }

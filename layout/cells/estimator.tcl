@@ -17,30 +17,29 @@ set leg_width 0.33
 
 # Bottom nodes of the lower banks' columns, with their phase-1 signal
 # (phi1d) and phase-2 level (phi2d)
-set columns {yop xa yun yup xb yon}
+set columns {yop yon xa xb yup yun}
 array set signal {yop yp yup yn xa xp xb xn yun yp yon yn}
 array set level {yop vcm yup vcm xa vcm xb vcm yun vrefn yon vrefn}
 
-# The capacitors left to right, each with its top and bottom node. Each
-# comparator's two top nodes stand mirrored about the row's middle, over
-# at the ends and under in the middle, so that each sees the same
-# neighbours as its partner. The two capacitors of xa stand side by side,
-# and so do those of xb, so that their plates merge.
+# The capacitors left to right, each with its top and bottom node: over's
+# two top nodes on the left, under's on the right, the row mirrored about
+# its middle (op and un, on and up, xa and xa, xb and xb). The two
+# capacitors of xb meet in the middle, so their plates merge.
 set caps {
     CYOP op yop
     CXOP op xa
+    CYON on yon
+    CXON on xb
+    CXUP up xb
+    CYUP up yup
     CXUN un xa
     CYUN un yun
-    CYUP up yup
-    CXUP up xb
-    CXON on xb
-    CYON on yon
 }
-set tops {op un up on}
+set tops {op on up un}
 
 # Track level of each bottom node above the level tracks; nodes whose runs
 # do not overlap share a level
-array set node_level {xb 2 yup 3 yon 3 yop 4 xa 4 yun 4}
+array set node_level {xa 2 xb 3 yun 3 yop 4 yon 4 yup 4}
 
 # Centre of a box along an axis, on the grid
 proc middle {box axis} {
@@ -129,9 +128,11 @@ foreach k {2 3 4} {
     set y_node($k) [grid [expr {$upper_top + 0.5 + $k * $track_pitch}]]
 }
 set reach [dict create]
+set level_legs {}
 foreach node $columns k {1 2 3 4 5 6} {
     set net $level($node)
     lassign [spine phi2d A$k] x0 - - y1
+    lappend level_legs $net $x0
     set y [dict get $y_track $net]
     leg $net $x0 $y1 [expr {$y + 0.3}]
     leg_via $x0 $y m2
@@ -144,28 +145,48 @@ foreach net {vcm vrefn} {
 # Capacitors in one row, their capm clear of every leg that rises to the
 # top track level by capm.11. Magic holds a capm capm.11 from another
 # plate, so plates of different nodes stand that far from each other's
-# capm; two plates of one node stand capm.2a apart and are filled between.
+# capm. Two plates of one node merge; their sheets belong to different
+# comparators, so a met4 shield on vss stands between them, at met4.5b
+# from each sheet. A top node that couples to one of the other
+# comparator's top nodes takes part of that node's swing, which its
+# partner does not take: 0.6 fF moved the extracted trip point by 10 mV.
 set unit $estimator(cunit)
 set margin [leyden::rule capm.3]
 set keep [leyden::rule capm.11]
+set shield_width [leyden::rule m4.1]
+set shield_gap [expr {2 * [leyden::rule m4.5b] + $shield_width}]
 set y_top_track [expr {$y_node(4) + 0.3}]
 set plate_y [grid [expr {$y_top_track + $keep + 0.1 - $margin}]]
 set x 1.5
 set drawn_caps {}
+set shields {}
 set previous {}
 foreach {name top node} $caps {
     if {$previous ne ""} {
-        set gap [expr {$node eq $previous ? [leyden::rule capm.2a] : $keep + $margin}]
+        set gap [expr {$node eq $previous ? $shield_gap : $keep + $margin}]
         set x [grid [expr {[lindex [dict get [lindex $drawn_caps end] cap] 2] + $gap - $margin}]]
     }
     set drawn [leyden::mim_plain -units 1 -unit $unit -origin [list $x $plate_y]]
     if {$node eq $previous} {
         lassign [dict get [lindex $drawn_caps end] bbox] - y0 x0 y1
         paint_box m3 [list $x0 $y0 [lindex [dict get $drawn bbox] 0] $y1]
+        set sheet_edge [lindex [dict get [lindex $drawn_caps end] cap] 2]
+        lappend shields [grid [expr {($sheet_edge + [lindex [dict get $drawn cap] 0]) / 2.0}]]
     }
     lappend drawn_caps $drawn
     set previous $node
 }
+
+# Shields down to a met4 bar under the row, which joins the vss rail
+lassign [dict get [lindex $drawn_caps 0] cap] - capm_bottom - capm_top
+set y_bar [grid [expr {$capm_bottom - 0.7}]]
+set shield_half [expr {$shield_width / 2}]
+foreach xs $shields {
+    paint_box m4 [list [grid [expr {$xs - $shield_half}]] [grid [expr {$y_bar - $shield_half}]] \
+        [grid [expr {$xs + $shield_half}]] $capm_top]
+}
+set rail_x [grid [expr {[lindex [lindex [dict get $phi2d straps vss] 0] 0] + 1.0}]]
+leyden::wire -from [list $rail_x $y_bar] -to [list [lindex $shields end] $y_bar] -layer m4 -width $shield_width
 
 # Each Z spine of phi2d up to its node's track
 set reach [dict create]
@@ -180,7 +201,8 @@ foreach node $columns k {1 2 3 4 5 6} {
 
 # Each plate down to its node's track, on a leg under the plate as near
 # the node's Z spine as the plate allows. A leg keeps m3.2 from every
-# other node's Z spine, and from its own unless it merges with it.
+# other node's Z spine and from the level legs, and from its own node's
+# spine unless it merges with it.
 set apart [expr {$leg_width + [leyden::rule m3.2]}]
 foreach {name top node} $caps drawn $drawn_caps {
     lassign [dict get $drawn bbox] cx0 cy0 cx1
@@ -188,7 +210,7 @@ foreach {name top node} $caps drawn $drawn_caps {
     set found {}
     for {set x0 [grid $cx0]} {$x0 <= $cx1 - $leg_width + 1e-6} {set x0 [grid [expr {$x0 + 0.05}]]} {
         set clear 1
-        dict for {other zx} $column_x {
+        foreach {other zx} [concat [dict get $column_x] $level_legs] {
             set off [expr {abs($x0 - $zx)}]
             if {$off < $apart - 1e-6 && ($other ne $node || $off > 1e-6)} {
                 set clear 0
@@ -243,16 +265,22 @@ foreach top $tops {
     dict set join_y $top [grid [expr {$y1 - 0.5}]]
 }
 
-# Reset bank over the row, its Z spines centred on the row. Each top node
-# runs on met4 from its pair's join up to its Z spine; the outer pairs
-# turn higher than the inner ones, so that no run crosses another.
-set capm_top [lindex [dict get [lindex $drawn_caps 0] cap] 3]
+# Reset bank over the row, its top nodes' Z spines centred on the row.
+# Its first gate stands next to the inverter, whose CKB strap ends beside
+# that gate's Z strap, and its last gate has no neighbour on its right, so
+# the two see more and less phi2b than the others. Both are dummies with A
+# and Z on vcmi. The Z straps of neighbouring gates meet end to end, so a
+# third dummy stands between over's gates and under's. Each top node runs on
+# met4 from its pair's join up to its Z spine; the outer pairs turn
+# higher than the inner ones, so that no run crosses another.
 set y_inner [grid [expr {$capm_top + $keep + 0.5}]]
 set y_outer [grid [expr {$y_inner + 0.8}]]
-set reset_call [concat $bank -count 4]
+set reset_call [list leyden::switch_tg -wn $estimator(rwn) -wp $estimator(rwp) -l 0.15 -nf 1 -count 7]
+set reset_gates {2 3 5 6}
+set dummies {1 4 7}
 set probed [leyden::probe [linsert $reset_call end -origin {0 0}]]
 set z_mean 0.0
-foreach k {1 2 3 4} {
+foreach k $reset_gates {
     set z_mean [expr {$z_mean + [middle [dict get $probed spines Z$k] x] / 4.0}]
 }
 lassign [dict get [lindex $drawn_caps 0] bbox] row_x0
@@ -262,7 +290,7 @@ set reset_y [grid [expr {$y_outer + 0.8 - [lindex [dict get $probed bbox] 1]}]]
 set phi2 [{*}$reset_call -origin [list $reset_x $reset_y]]
 lassign [dict get $phi2 bbox] - - - cell_top
 
-foreach top $tops k {1 2 3 4} y [list $y_outer $y_inner $y_inner $y_outer] {
+foreach top $tops k $reset_gates y [list $y_outer $y_inner $y_inner $y_outer] {
     lassign [spine phi2 Z$k] x0 y0 x1 y1
     leg $top $x0 [expr {$y - 0.3}] $y0
     set box [list $x0 [grid [expr {$y - 0.3}]] $x1 [grid [expr {$y + 0.3}]]]
@@ -272,8 +300,16 @@ foreach top $tops k {1 2 3 4} y [list $y_outer $y_inner $y_inner $y_outer] {
     dict set pin_box $top [list $x0 [grid [expr {$cell_top - 0.5}]] $x1 $cell_top]
 }
 
+# Tie each dummy gate's Z spine to its A spine, where the two stand side
+# by side
+foreach k $dummies {
+    lassign [spine phi2 A$k] - ay0 ax1 ay1
+    lassign [spine phi2 Z$k] zx0 zy0
+    paint_box m3 [list $ax1 $zy0 $zx0 $ay1]
+}
+
 # vcmi: the reset bank's A straps joined along its pfet row
-foreach k {1 2 3} {
+foreach k {1 2 3 4 5 6} {
     set this [lindex [dict get $phi2 straps A$k] 0]
     set next [lindex [dict get $phi2 straps A[expr {$k + 1}]] 0]
     paint_box m2 [list [lindex $this 2] [lindex $this 1] [lindex $next 0] [lindex $this 3]]
