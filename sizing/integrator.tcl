@@ -75,9 +75,10 @@ array set ota {
 # swn and swp (phi1d to the signals, phi2d to the phase-2 levels) and
 # their top plates reset to vcmi by a bank of rwn and rwp (phi2). The
 # bottom-plate gates pass levels near mid-rail, where the smallest gates
-# leave the plates unsettled at ss, -40 C and 1.62 V (the trip point moved
-# by up to 63 mV on the extracted cell), so they are the size of tg_1x.
-# The reset gates pass vcmi, which their pfet passes at every corner.
+# leave the plates unsettled at ss, -40 C and 1.62 V and move the trip
+# points by more than the estimator's 50 mV (Estimator figures, Sizes), so
+# they are the size of tg_1x. The reset gates pass vcmi, which their pfet
+# passes at every corner.
 array set estimator {
     cunit 3.4
     swn   1.0

@@ -13,6 +13,7 @@ leyden::cell_begin estimator
 # through the phi2d bank. Supply rails run up the left side on met4.
 set track_pitch 0.6
 set track_width 0.3
+set half [expr {$track_width / 2}]
 set leg_width 0.33
 
 # Bottom nodes of the lower banks' columns, with their phase-1 signal
@@ -147,9 +148,9 @@ foreach net {vcm vrefn} {
 # plate, so plates of different nodes stand that far from each other's
 # capm. Two plates of one node merge; their sheets belong to different
 # comparators, so a met4 shield on vss stands between them, at met4.5b
-# from each sheet. A top node that couples to one of the other
-# comparator's top nodes takes part of that node's swing, which its
-# partner does not take: 0.6 fF moved the extracted trip point by 10 mV.
+# from each sheet. A top node that couples to the other comparator's top
+# node takes part of that node's swing, which its partner does not, and
+# that moves the trip point.
 set unit $estimator(cunit)
 set margin [leyden::rule capm.3]
 set keep [leyden::rule capm.11]
@@ -223,8 +224,7 @@ foreach {name top node} $caps drawn $drawn_caps {
     if {$found eq ""} {
         error "estimator: no room for the leg of $name under its plate"
     }
-    set x0 $found
-    set x0 [grid $x0]
+    set x0 [grid $found]
     set y $y_node($node_level($node))
     lassign [dict get $drawn bbox] - py0
     leg $node $x0 [expr {$y - 0.3}] $py0
@@ -247,7 +247,6 @@ foreach node $columns {
     }
     lappend runs $node $x0 $x1 $y
     track $x0 $x1 $y
-    set half [expr {$track_width / 2}]
     box values [grid $x0]um [grid [expr {$y - $half}]]um [grid [expr {$x0 + 0.3}]]um [grid [expr {$y + $half}]]um
     label $node FreeSans 0.1um 0 0 0 c m2
 }
@@ -270,8 +269,8 @@ foreach top $tops {
 # that gate's Z strap, and its last gate has no neighbour on its right, so
 # the two see more and less phi2b than the others. Both are dummies with A
 # and Z on vcmi. The Z straps of neighbouring gates meet end to end, so a
-# third dummy stands between over's gates and under's. Each top node runs on
-# met4 from its pair's join up to its Z spine; the outer pairs turn
+# third dummy stands between over's gates and under's. Each top node runs
+# on met4 from its pair's join up to its Z spine; the outer pairs turn
 # higher than the inner ones, so that no run crosses another.
 set y_inner [grid [expr {$capm_top + $keep + 0.5}]]
 set y_outer [grid [expr {$y_inner + 0.8}]]
@@ -351,7 +350,6 @@ foreach a $legs {
 }
 
 # Pins
-set half [expr {$track_width / 2}]
 proc track_end {net} {
     global y_track left half
     set y [dict get $y_track $net]

@@ -58,7 +58,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | Configuration | Judges |
 |---|---|
 | `signoff/library.toml` | the sample cells of every generator, their DRC, LVS and extraction, the library benches, and the faults that guard the library |
-| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias and the OTA), and the rows of the bias and of the OTA's step |
+| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias, the OTA and the estimator), and the rows of the bias and of the OTA's step |
 | `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 | `signoff/ota_crossings.toml` | `ota_dc` and `ota_step` at the same points, run outside CI by `make ota-crossings` |
@@ -87,6 +87,20 @@ The OTA (`ota`, sizes in the array `ota` of `sizing/integrator.tcl`) takes its c
 | `ntop`, `ncas`, `pcas` | to the bias branches of those names |
 
 The benches read its internal nets `dt` (the tail diode), `cmfb` (the sinks' gate) and `crpt`, `crpb`, `crnt`, `crnb` (the refresh capacitors' plates), so a redrawn OTA must keep those names.
+
+The overload estimator (`estimator`, sizes in the array `estimator` of `sizing/integrator.tcl`) forms y + x for the two comparators on eight MIM units. The top plates of two units join at each comparator input, and their bottom plates are switched to the signals in phase 1 and to the phase-2 levels in phase 2. The over comparator compares `op` with `on` and trips at y + x = vcm - vrefn, and the under comparator compares `up` with `un` and trips at y + x = -(vcm - vrefn). Its pins are in this order:
+
+| Pins | Meaning |
+|---|---|
+| `vdd`, `vss` | supply |
+| `yp`, `yn` | integrator output y, sampled in phase 1 |
+| `xp`, `xn` | block input x, sampled in phase 1 |
+| `vcm`, `vrefn` | phase-2 levels of the bottom plates |
+| `vcmi` | reset level of the comparator inputs, 1.2 V |
+| `phi1d`, `phi2`, `phi2d` | clocks: phi1d samples the signals, phi2d the levels, phi2 resets the top plates |
+| `op`, `on`, `up`, `un` | comparator inputs: over's inp and inn, under's inp and inn |
+
+The bottom-plate nets `xa`, `xb`, `yop`, `yon`, `yup` and `yun` are labelled in the layout and named in the schematic, so benches can probe them. The circuit, its figures and the runs that made them are in the report Estimator figures.
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 
