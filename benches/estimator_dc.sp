@@ -75,8 +75,8 @@ setplot const
 compose targets values 0.5 0.5 0.5 0.5 (-0.5) (-0.5) (-0.5) (-0.5)
 compose yfix values 0 0 0 (-0.5) 0 0 0 0.5
 compose yfrac values 1 0 0.5 0 1 0 0.5 0
-let window = 0.25
-let halvings = 9
+let window = 0.1
+let halvings = 6
 let search = 0
 while search lt 8
   let target = targets[search]

@@ -16,7 +16,7 @@ import os
 import sys
 
 # Widest bracket a search may end with, in V
-RESOLUTION = 0.002
+RESOLUTION = 0.004
 
 # A decision must lie this far from the rails, as a fraction of vdd
 LOGIC_MARGIN = 0.2

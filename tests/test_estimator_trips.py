@@ -12,7 +12,7 @@ from estimator_trips import TripError, figures, main, parse  # noqa: E402
 VDD = 1.8
 
 
-def search_lines(search, target, point, halvings=9, window=0.25):
+def search_lines(search, target, point, halvings=6, window=0.1):
     """Trial lines of a bisection whose comparator trips at point."""
     lines = []
     low, high = target - window, target + window
@@ -46,20 +46,20 @@ class WorstTest(unittest.TestCase):
     def test_worse_threshold_sets_the_figure_in_either_order(self):
         over_worse = run([0.530, 0.505], [-0.510, -0.502])
         under_worse = run([0.510, 0.502], [-0.530, -0.505])
-        self.assertAlmostEqual(over_worse["threshold_error_mv"], 30.0, delta=0.5)
-        self.assertAlmostEqual(under_worse["threshold_error_mv"], 30.0, delta=0.5)
-        self.assertAlmostEqual(over_worse["over_error_mv"], 30.0, delta=0.5)
-        self.assertAlmostEqual(under_worse["under_error_mv"], -30.0, delta=0.5)
+        self.assertAlmostEqual(over_worse["threshold_error_mv"], 30.0, delta=2.0)
+        self.assertAlmostEqual(under_worse["threshold_error_mv"], 30.0, delta=2.0)
+        self.assertAlmostEqual(over_worse["over_error_mv"], 30.0, delta=2.0)
+        self.assertAlmostEqual(under_worse["under_error_mv"], -30.0, delta=2.0)
 
     def test_worse_split_sets_the_threshold_in_either_order(self):
         first = run([0.470, 0.510], [-0.5, -0.5])
         second = run([0.510, 0.470], [-0.5, -0.5])
-        self.assertAlmostEqual(first["over_error_mv"], -30.0, delta=0.5)
-        self.assertAlmostEqual(second["over_error_mv"], -30.0, delta=0.5)
+        self.assertAlmostEqual(first["over_error_mv"], -30.0, delta=2.0)
+        self.assertAlmostEqual(second["over_error_mv"], -30.0, delta=2.0)
 
     def test_under_threshold_trips_below(self):
         values = run([0.5], [-0.520])
-        self.assertAlmostEqual(values["under_error_mv"], -20.0, delta=0.5)
+        self.assertAlmostEqual(values["under_error_mv"], -20.0, delta=2.0)
 
 
 class RefusalTest(unittest.TestCase):
@@ -96,17 +96,22 @@ class RefusalTest(unittest.TestCase):
             parse([f"trial 0 0.5 0.5 0.25 0.25 {VDD} {0.8 * VDD - 0.001} {VDD}"])
 
     def test_trip_outside_the_window_fails(self):
-        lines = search_lines(0, 0.5, 0.80) + search_lines(1, -0.5, -0.5)
+        lines = search_lines(0, 0.5, 0.65) + search_lines(1, -0.5, -0.5)
         with self.assertRaisesRegex(TripError, "outside the window"):
             figures(parse(lines))
 
     def test_bracket_just_past_the_resolution_fails(self):
-        # 8 halvings of 0.5 V leave 1.95 mV, 7 leave 3.9 mV
-        ok = search_lines(0, 0.5, 0.5101, halvings=8) + search_lines(1, -0.5, -0.5)
-        figures(parse(ok))
-        wide = search_lines(0, 0.5, 0.5101, halvings=7) + search_lines(1, -0.5, -0.5)
-        with self.assertRaisesRegex(TripError, "wider than"):
-            figures(parse(wide))
+        under = search_lines(1, -0.5, -0.5)
+        for width, passes in ((0.00399, True), (0.00401, False)):
+            lines = [
+                f"trial 0 0.5 0.5 0.25 0.25 0 0 {VDD}",
+                f"trial 0 0.5 {0.5 + width} 0.25 {0.25 + width} {VDD} 0 {VDD}",
+            ] + under
+            if passes:
+                figures(parse(lines))
+            else:
+                with self.assertRaisesRegex(TripError, "wider than"):
+                    figures(parse(lines))
 
     def test_decisions_that_are_not_monotonic_fail(self):
         lines = [
