@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 nmirror_4to1 nmirror_2to1 tg_1x tg_2x boot_1x boot_2x res_10k res_100k
 GATELESS_CELLS := mim_csf mim_ab res_10k res_100k
-INTEGRATOR_CELLS := bias ota
+INTEGRATOR_CELLS := bias ota comparator
 CELLS := $(LIBRARY_CELLS) $(INTEGRATOR_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)

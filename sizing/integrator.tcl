@@ -69,3 +69,31 @@ array set ota {
     swn   0.42
     swp   0.84
 }
+
+# OLE comparator: a preamplifier, a clocked regenerative latch and a
+# set-reset latch. The preamplifier's pair is nfin fingers of win by lin
+# per device; its tail is ut fingers of wt by lt, mirrored from one such
+# finger that the bias's pcmp1 branch feeds. Each side's pfet load is
+# loads fingers of wl by ll (an odd count), of which (loads + 1) / 2 form
+# a diode and the rest a cross-coupled device that raises the gain. The
+# latch's input devices are ni fingers of wi by li each, its tail and the
+# clock inverter's nfet one finger of wk each, and every other latch
+# device fingers of wx at the least length. The keeping inverters of the
+# set-reset latch have nfets of wx by lk, weak against the pull-ups.
+array set comparator {
+    win   4.0
+    lin   0.5
+    nfin  4
+    wt    1.0
+    lt    0.5
+    ut    6
+    wl    1.0
+    ll    1.0
+    loads 5
+    wi    1.0
+    li    0.5
+    ni    2
+    wk    1.0
+    wx    0.42
+    lk    1.0
+}
