@@ -1,0 +1,132 @@
+* Comparator offset, delay, current and kickback
+
+* The comparator takes its tail current from the bias's pcmp1 branch. Each
+* input is the top plate of the estimator's capacitors, a floating node of
+* about 52 fF of MIM, so the bench models it as 50 fF that an ideal switch
+* charges to the input level during phase 1 and leaves floating from
+* 2 ns before phi1 falls until phi1 rises again. The comparator's own input
+* capacitance adds to it.
+*
+* A successive-approximation servo outside the cell finds the input
+* offset: after each decision it moves the differential input against
+* that decision by a step that halves every period. After the search the
+* input is set 10 mV either side of the offset found, in the order
+* below, up, down, so that the output toggles in both directions.
+.param period = 312.5n
+.param phase = 146.25n
+.param edge = 0.5n
+.param vcmi = 1.2
+.param cin = 50f
+.param gsw = 100u
+.param open = 2n
+
+* Decisions of the search after one period of warm-up, its first step,
+* and the overdrive of the delay periods
+.param search = 11
+.param span = 25.6m
+.param overdrive = 10m
+
+* The servo moves the input this long after phi1 falls, over a window
+.param settle = 100n
+.param window = 5n
+
+.param tstop = {(search + 4) * period}
+.csparam period = {period}
+.csparam phase = {phase}
+.csparam search = {search}
+.csparam half = {vdd / 2}
+
+* Supplies and clock; the comparator's supply runs through Vmeter
+Vdd vdd 0 {vdd}
+Vmeter vdd vddc 0
+Vphi1 phi1 0 pulse(0 {vdd} 0 {edge} {edge} {phase - edge} {period})
+
+* Bias: pcmp1 feeds the comparator, the other branches sit at their
+* users' diode voltages
+Xbias vdd 0 vdd ntop ncas pcas pcmp1 pcmp2 ncmp1 ncmp2 bias
+Vpcas pcas 0 0.6
+Vpcmp2 pcmp2 0 0.6
+Bntop ntop 0 V = {vdd} - 0.75
+Bncas ncas 0 V = {vdd} - 0.75
+Bncmp1 ncmp1 0 V = {vdd} - 0.75
+Bncmp2 ncmp2 0 V = {vdd} - 0.75
+Xcmp vddc 0 inp inn phi1 pcmp1 out comparator
+
+* Servo: the search's input difference, and the delay periods' overdrive
+Vactive active 0 pwl(0 0 {period} 0 {period + 1n} 1 {(search + 1) * period} 1 {(search + 1) * period + 1n} 0)
+Vupdate update 0 pulse(0 1 {phase + settle} {edge} {edge} {window - edge} {period})
+Bstep 0 servo I = 1p / {window} * v(update) * v(active) * (v(out) > {vdd / 2} ? -1 : 1)
++ * {span} * pow(0.5, floor(time / {period}) - 1)
+Cservo servo 0 1p
+Vtest test 0 pwl(0 0 {(search + 1) * period} 0 {(search + 1) * period + 1n} {-overdrive}
++ {(search + 2) * period} {-overdrive} {(search + 2) * period + 1n} {overdrive}
++ {(search + 3) * period} {overdrive} {(search + 3) * period + 1n} {-overdrive})
+
+* Inputs: 50 fF each, charged during phase 1 and then floating
+Vsample sample 0 pulse(0 1 0 {edge} {edge} {phase - open - 2 * edge} {period})
+Cinp inp 0 {cin}
+Cinn inn 0 {cin}
+Bchargep 0 inp I = {gsw} * v(sample) * ({vcmi} + (v(servo) + v(test)) / 2 - v(inp))
+Bchargen 0 inn I = {gsw} * v(sample) * ({vcmi} - (v(servo) + v(test)) / 2 - v(inn))
+
+* Breakpoints through phi1's falling edge and the decision, so that the
+* time step stays short where the latch regenerates and long elsewhere
+Vsteps steps 0 pwl(0 0 {phase - 0.25n} 0 {phase} 0 {phase + 0.1n} 0 {phase + 0.2n} 0 {phase + 0.3n} 0
++ {phase + 0.4n} 0 {phase + 0.5n} 0 {phase + 0.6n} 0 {phase + 0.7n} 0 {phase + 0.8n} 0 {phase + 0.9n} 0
++ {phase + 1n} 0 {phase + 1.2n} 0 {phase + 1.4n} 0 {phase + 1.6n} 0 {phase + 1.8n} 0 {phase + 2n} 0
++ {phase + 2.5n} 0 {phase + 3n} 0 {period} 0 r=0)
+Rsteps steps 0 1k
+
+.ic v(servo) = 0
+.options method=gear
+.tran 0.05n {tstop} 0 1n
+
+.control
+set num_threads=1
+run
+
+* Offset: where the search ended
+let last = length(time) - 1
+let offset_mv = v(servo)[last] * 1e3
+echo "offset_mv = $&offset_mv"
+
+* Delay and kickback in the periods that decide up (search + 2) and down
+* (search + 3); phi1 falls for the (k + 1)th time in period k
+let vdiff = v(inp) - v(inn)
+let delay = vector(2)
+let kick = vector(2)
+let index = 0
+foreach direction rise fall
+    let count = search + 3 + index
+    meas tran t_clock when v(phi1)=$&half fall=$&count
+    let from = t_clock - 1n
+    let to = t_clock + 20n
+    meas tran t_out when v(out)=$&half $direction=1 td=$&t_clock
+    meas tran before find vdiff at=$&from
+    meas tran highest max vdiff from=$&from to=$&to
+    meas tran lowest min vdiff from=$&from to=$&to
+    let up = highest - before
+    let down = before - lowest
+    let delay[index] = t_out - t_clock
+    let kick[index] = (up + down + abs(up - down)) / 2
+    let index = index + 1
+end
+let delay_ns = vecmax(delay) * 1e9
+let kickback_mv = vecmax(kick) * 1e3
+echo "delay_ns = $&delay_ns"
+echo "kickback_mv = $&kickback_mv"
+
+* Supply current of the cell over the whole periods after the warm-up,
+* and its static part, the preamplifier's, late in phase 1
+let start = period
+let stop = (search + 3) * period
+meas tran supply avg i(Vmeter) from=$&start to=$&stop
+let quiet_from = period + phase - 40n
+let quiet_to = period + phase - 10n
+meas tran static avg i(Vmeter) from=$&quiet_from to=$&quiet_to
+let current_ua = supply * 1e6
+let preamp_ua = static * 1e6
+echo "current_ua = $&current_ua"
+echo "preamp_ua = $&preamp_ua"
+.endc
+.end
