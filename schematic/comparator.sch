@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 180 150 0 0 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l38 lab=pb}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=MIP
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=2
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l57 lab=pb}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l58 lab=s}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MCA
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=2
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=l61 lab=ob}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l62 lab=x}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MCB
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=2
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l65 lab=oa}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l66 lab=y}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l67 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPA
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=2
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l69 lab=ob}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l70 lab=oa}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l71 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPB
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=2
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l73 lab=oa}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l74 lab=ob}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l75 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MRA
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=2
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l77 lab=clkb}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l78 lab=oa}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l79 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MRB
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=2
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} -20 450 0 0 {name=l81 lab=clkb}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l82 lab=ob}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l83 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MRX
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=1
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 180 450 0 0 {name=l85 lab=clkb}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l86 lab=x}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l87 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MRY
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=1
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 380 450 0 0 {name=l89 lab=clkb}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l90 lab=y}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l91 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MUA
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 580 450 0 0 {name=l93 lab=oa}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=q}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l95 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MUB
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l97 lab=ob}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l98 lab=out}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l99 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MKPA
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MKA
 W="tcleval($comparator(wx))"
 L=0.15
 nf=1
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1020 420 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l101 lab=out}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=q}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MKPB
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MKB
 W="tcleval($comparator(wx))"
 L=0.15
 nf=1
@@ -318,30 +318,54 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l105 lab=q}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l106 lab=out}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MKNA
-W="tcleval($comparator(wx))"
-L="tcleval($comparator(lk))"
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MGA
+W="tcleval($comparator(wc))"
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 570 0 0 {name=l108 lab=q}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l109 lab=out}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l109 lab=oa}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l110 lab=m1}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MKNB
-W="tcleval($comparator(wx))"
-L="tcleval($comparator(lk))"
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MHA
+W="tcleval($comparator(wc))"
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 0 {name=l112 lab=out}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l113 lab=q}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l112 lab=m1}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l113 lab=out}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MGB
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l116 lab=out}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l117 lab=ob}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l118 lab=m2}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MHB
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l120 lab=m2}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l121 lab=q}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l123 lab=vss}
 T {OLE comparator: a preamplifier with a cross-coupled load, a clocked regenerative latch
-reset while phi1 is high, and a set-reset latch whose output out is high when inp was above inn
-as phi1 fell; sizes comparator(...) from sizing/integrator.tcl.} -400 -400 0 0 0.3 0.3 {}
+reset while phi1 is high, and a set-reset latch of NAND gates whose output out is high
+when inp was above inn as phi1 fell; sizes comparator(...) from sizing/integrator.tcl.} -400 -400 0 0 0.3 0.3 {}

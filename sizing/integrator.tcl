@@ -71,15 +71,16 @@ array set ota {
 }
 
 # OLE comparator: a preamplifier, a clocked regenerative latch and a
-# set-reset latch. The preamplifier's pair is nfin fingers of win by lin
+# set-reset latch of NAND gates. The preamplifier's pair is nfin fingers of win by lin
 # per device; its tail is ut fingers of wt by lt, mirrored from one such
 # finger that the bias's pcmp1 branch feeds. Each side's pfet load is
 # loads fingers of wl by ll (an odd count), of which (loads + 1) / 2 form
 # a diode and the rest a cross-coupled device that raises the gain. The
 # latch's input devices are ni fingers of wi by li each, its tail and the
-# clock inverter's nfet one finger of wk each, and every other latch
-# device fingers of wx at the least length. The keeping inverters of the
-# set-reset latch have nfets of wx by lk, weak against the pull-ups.
+# clock inverter's nfet one finger of wk each. Its cross-coupled devices
+# and the set-reset latch's pfets gated by them are fingers of wc, its reset pfets
+# and the clock inverter's pfet fingers of wr, all at the least length.
+# The set-reset latch's other devices are fingers of wx.
 array set comparator {
     win   4.0
     lin   0.5
@@ -87,13 +88,14 @@ array set comparator {
     wt    1.0
     lt    0.5
     ut    6
-    wl    1.0
-    ll    1.0
+    wl    2.0
+    ll    0.5
     loads 5
-    wi    1.0
+    wi    4.0
     li    0.5
     ni    2
-    wk    1.0
+    wk    2.0
+    wc    1.0
+    wr    0.84
     wx    0.42
-    lk    1.0
 }

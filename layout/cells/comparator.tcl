@@ -55,22 +55,27 @@ foreach first {pa pb} second {pb pa} {
     lappend load_rows [leyden::row_of pfet [steps wl] $columns $active {pa} {pb vdd}]
 }
 
-# Latch pfets: the set-reset pull-ups outside the cross-coupled pair
-set cross_p [leyden::row_of pfet [steps wx] {q q vdd oa vdd ob vdd qb qb} \
-    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa q qb} {ob vdd}]
+# Latch pfets, with the set-reset latch's pfets gated by oa and ob at
+# either end
+set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd qb qb} \
+    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa q} {ob qb vdd}]
 
 # Reset pfets of oa, ob, x and y, and the clock inverter's pfet
-set reset_p [leyden::row_of pfet [steps wx] {x x vdd oa vdd clkb vdd ob vdd y y} \
-    [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb oa ob} {phi1 vdd x y}]
+set reset_p [leyden::row_of pfet [steps wr] {x x vdd oa vdd clkb vdd ob vdd y y} \
+    [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb oa x} {phi1 ob y vdd}]
 
-# Set-reset latch's keeping inverters
-set keep_p [leyden::row_of pfet [steps wx] {q q vdd qb qb} [fingers $lmin top qb bottom q] {qb} {q vdd}]
-set keep_n [leyden::row_of nfet [steps wx] {q q vss qb qb} [fingers [steps lk] top qb bottom q] {qb} {q vss}]
+# Set-reset latch of two NAND gates: q from oa and qb, qb from ob and q.
+# The pfets gated by oa and ob stand with the latch's pfets; each nfet
+# stack has its device gated by oa or ob on top.
+set nand_p [leyden::row_of pfet [steps wx] {q q vdd qb qb} [fingers $lmin top qb bottom q] {qb} {q vdd}]
+set nand_n [leyden::row_of nfet [steps wc] {m1 m1 vss m2 m2} [fingers $lmin top qb bottom q] {qb m1} {q m2 vss}]
+set nand_a [leyden::row_of nfet [steps wc] {q q m1 m1} [fingers $lmin top oa] {oa q} {m1}]
+set nand_b [leyden::row_of nfet [steps wc] {qb qb m2 m2} [fingers $lmin top ob] {ob qb} {m2}]
 
 # Latch nfets: each side's cross-coupled device, the input devices and
 # the tail with the clock inverter's nfet
-set cross_a [leyden::row_of nfet [steps wx] {x x oa x x} [fingers $lmin top ob top ob] {ob oa} {x}]
-set cross_b [leyden::row_of nfet [steps wx] {y y ob y y} [fingers $lmin top oa top oa] {oa ob} {y}]
+set cross_a [leyden::row_of nfet [steps wc] {x x oa x x} [fingers $lmin top ob top ob] {ob oa} {x}]
+set cross_b [leyden::row_of nfet [steps wc] {y y ob y y} [fingers $lmin top oa top oa] {oa ob} {y}]
 set columns {s s}
 set active {}
 foreach drain {x y} side {top bottom} gate {pa pb} {
@@ -80,7 +85,7 @@ foreach drain {x y} side {top bottom} gate {pa pb} {
     }
 }
 lappend columns s
-set inputs [leyden::row_of nfet [steps wi] $columns $active {pa x y} {pb s}]
+set inputs [leyden::row_of nfet [steps wi] $columns $active {pa x} {pb y s}]
 set tail_n [leyden::row_of nfet [steps wk] {s s vss clkb clkb} [fingers $lmin top clkb bottom phi1] {clkb s} {phi1 vss}]
 
 # Preamplifier tail: the diode on ibn at the left, then the tail fingers
@@ -93,17 +98,20 @@ set active [lrepeat [expr {$size(ut) + 1}] top ibn [steps lt]]
 set tail [leyden::row_of nfet [steps wt] $columns $active {ibn tail} {vss}]
 
 # The pfet rows over the nfet rows, a ring gap between the groups
-set pfets [concat $load_rows [list $cross_p $reset_p $keep_p]]
-set nfets [list $keep_n $cross_a $cross_b $inputs $tail_n $tail]
+set pfets [concat $load_rows [list $nand_p $cross_p $reset_p]]
+set nfets [list $nand_a $nand_b $nand_n $cross_a $cross_b $inputs $tail_n $tail]
 set lowest_pfet [expr {[llength $pfets] - 1}]
 lset pfets $lowest_pfet [dict replace [lindex $pfets $lowest_pfet] space [leyden::ring_gap $ring]]
 set rows [concat $pfets $nfets]
 
+# Each net of a differential pair has its partner's spine at the mirror
+# place, so that pa couples to x as pb does to y, and so on outwards.
 # The spines stand over the right of the rows, inside the rings, rather
 # than right of them: draw_rows places them from clear beyond the widest
 # row, so a negative clear moves them left until the straps it runs out
-# to them just pass the widest row
-set nets {pa pb oa ob q qb clkb phi1 x y s tail}
+# to them just pass the widest row, or until the first spine stands at
+# the rows' left edge
+set nets {tail clkb m1 q oa x pa pb y ob qb m2 s phi1}
 set always {tail}
 set spines 0
 foreach net $nets {
@@ -118,7 +126,9 @@ foreach net $nets {
 set side [expr {[leyden::rule_grid m3.4] - [leyden::rule_grid via2.4]}]
 set pitch [expr {[leyden::contact_size via2] + 2 * $side + [leyden::rule_grid m3.2]}]
 set strap_over [expr {[leyden::rule_grid via2.4a] - [leyden::rule_grid via2.4]}]
-set clear [expr {[leyden::steps 0.1] - $spines * $pitch + $side - $strap_over}]
+set width [lindex [leyden::probe_rows [lreverse $rows] 0 0 [leyden::rule_grid m1.2]] 1]
+set space [leyden::rule_grid m3.2]
+set clear [expr {max([leyden::steps 0.1] - $spines * $pitch + $side - $strap_over, [leyden::steps 0.2] - $width - $space)}]
 set drawn [leyden::draw_rows $rows {0 0} $nets $always m3 $clear]
 set placed [dict get $drawn rows]
 
