@@ -88,8 +88,8 @@ array set comparator {
     wt    1.0
     lt    0.5
     ut    6
-    wl    2.0
-    ll    0.5
+    wl    4.0
+    ll    1.0
     loads 5
     wi    4.0
     li    0.5
