@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -177,6 +177,11 @@ hand-ota: build/netlist/bias.spice build/netlist/ota.spice
 		echo '.include ota.spice'; echo '.param vdd=1.8'; tail -n +2 benches/ota_dc.sp; } > build/hand/ota_dc.sp
 	@cd build/hand && ngspice -b ota_dc.sp > ota_dc.log 2>&1; status=$$?; \
 		grep -E '^gain_centre_db = [-0-9]' ota_dc.log || { echo 'hand-ota: ota_dc printed no gain_centre_db'; exit 1; }; exit $$status
+
+# The comparator's offset spread from Pelgrom's law, from the operating
+# point of its schematic netlist at tt with the bias feeding its tail
+hand-comparator: build/netlist/bias.spice build/netlist/comparator.spice
+	@$(MAKE) --no-print-directory hand-run DECK=comparator_offset CELL="bias comparator"
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise

@@ -9,9 +9,14 @@
 *
 * A successive-approximation servo outside the cell finds the input
 * offset: after each decision it moves the differential input against
-* that decision by a step that halves every period. After the search the
-* input is set 10 mV either side of the offset found, in the order
-* below, up, down, so that the output toggles in both directions.
+* that decision by a step that halves every period, from 25.6 mV down to
+* 25 uV, so it finds an offset within 51.2 mV either way to 25 uV. After
+* the search the input is set 10 mV either side of the offset found, in
+* the order below, up, down, so that the output toggles in both
+* directions; a decision that does not toggle leaves a delay measure
+* without a crossing, which voids the run. The kickback is the largest
+* change of the floating differential input within 20 ns after phi1
+* falls, against its value 1 ns before.
 .param period = 312.5n
 .param phase = 146.25n
 .param edge = 0.5n
@@ -70,7 +75,11 @@ Bchargep 0 inp I = {gsw} * v(sample) * ({vcmi} + (v(servo) + v(test)) / 2 - v(in
 Bchargen 0 inn I = {gsw} * v(sample) * ({vcmi} - (v(servo) + v(test)) / 2 - v(inn))
 
 * Breakpoints through phi1's falling edge and the decision, so that the
-* time step stays short where the latch regenerates and long elsewhere
+* time step stays short where the latch regenerates and long elsewhere.
+* With the trapezoidal rule and 0.2 ns steps throughout, the search ended
+* up to 7 mV off on the schematic netlist, because the regeneration fell
+* between two steps; Gear's method with these breakpoints agreed within
+* 0.15 mV and 3 % of delay with a run of 20 ps steps at tt, ss and ff.
 Vsteps steps 0 pwl(0 0 {phase - 0.25n} 0 {phase} 0 {phase + 0.1n} 0 {phase + 0.2n} 0 {phase + 0.3n} 0
 + {phase + 0.4n} 0 {phase + 0.5n} 0 {phase + 0.6n} 0 {phase + 0.7n} 0 {phase + 0.8n} 0 {phase + 0.9n} 0
 + {phase + 1n} 0 {phase + 1.2n} 0 {phase + 1.4n} 0 {phase + 1.6n} 0 {phase + 1.8n} 0 {phase + 2n} 0

@@ -46,6 +46,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make hand-nmirror` | the operating points of `nmirror_4to1` and `nmirror_2to1` from their schematic netlists, for the comparison of their ratio spread with Pelgrom's law |
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
 | `make hand-bias` | the bias's reference current at tt from its schematic netlist against the constant-gm formula, with its own resistor read as `resistor_dc` reads the samples, and the operating point of MN1 and of the start-up |
+| `make hand-comparator` | the comparator's offset spread from Pelgrom's law and the operating point of its preamplifier, from its schematic netlist at tt |
 | `make hand-ota` | the OTA's gain at 0 V at tt from the operating point of its schematic netlist (gm of the input device times the two cascode stacks in parallel), beside the gain that `ota_dc` reads near 0 V |
 | `make bias-temperature` | `signoff run signoff/bias_temperature.toml`, the bias's rows with its resistor's temperature coefficients kept (see Resistor temperature) |
 | `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
@@ -58,12 +59,12 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | Configuration | Judges |
 |---|---|
 | `signoff/library.toml` | the sample cells of every generator, their DRC, LVS and extraction, the library benches, and the faults that guard the library |
-| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias and the OTA), and the rows of the bias and of the OTA's step |
+| `signoff/integrator.toml` | the integrator block against its specification (the locked limits in `signoff/integrator.limits.toml`), the DRC, LVS and extraction of its parts drawn so far (the bias, the OTA and the comparator), and the rows of the bias, of the OTA's step and of the comparator |
 | `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 | `signoff/ota_crossings.toml` | `ota_dc` and `ota_step` at the same points, run outside CI by `make ota-crossings` |
 
-The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`.
+The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`, and the comparator's, from its bench `comparator`, in `signoff/comparator.rows.toml`.
 
 The bias's output branches and the copies of a core device that each one takes are the array `bias_branches` in `sizing/integrator.tcl`. The layout script packs its rows from that array, the schematic takes every multiplicity from it, and `bias_dc` reads the copies from `build/netlist/bias_branches.spice`, which the build writes from it. A branch named `p...` is sourced by a pfet and one named `n...` sunk by an nfet, and a branch of k copies carries k times the reference current. The bias's pins are in this order:
 
@@ -87,6 +88,16 @@ The OTA (`ota`, sizes in the array `ota` of `sizing/integrator.tcl`) takes its c
 | `ntop`, `ncas`, `pcas` | to the bias branches of those names |
 
 The benches read its internal nets `dt` (the tail diode), `cmfb` (the sinks' gate) and `crpt`, `crpb`, `crnt`, `crnb` (the refresh capacitors' plates), so a redrawn OTA must keep those names.
+
+The comparator (`comparator`, sizes in the array `comparator` of `sizing/integrator.tcl`) is the overload estimator's decision. A preamplifier with a cross-coupled pfet load drives a clocked regenerative latch, which is reset while phi1 is high and decides when phi1 falls, and a set-reset latch of NAND gates holds the decision until phi1 falls again. Its tail current is a multiple of the current that the bias's pcmp1 or pcmp2 branch feeds into `ibn`. Its pins are in this order:
+
+| Pins | Meaning |
+|---|---|
+| `vdd`, `vss` | supply |
+| `inp`, `inn` | inputs, common mode 1.2 V |
+| `phi1` | clock: the latch is reset while it is high |
+| `ibn` | bias input, from a sourced branch of the bias (one copy) |
+| `out` | decision: high when `inp` was above `inn` as phi1 fell |
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 
