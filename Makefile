@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings comparator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -121,6 +121,10 @@ ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice bui
 	@for bench in ota_dc ota_step; do \
 		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
 	done
+
+# Outside CI: the comparator's bench at the corners and crossings, no samples
+comparator-crossings: build/gds/bias.gds build/gds/comparator.gds build/netlist/bias.spice build/netlist/comparator.spice
+	@signoff sim signoff/comparator_crossings.toml comparator --samples 0
 
 # Outside CI: the bias with the kit's resistor model at the crossings
 bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice

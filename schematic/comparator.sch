@@ -66,55 +66,115 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l20 lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=ibn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MLA
-W="tcleval($comparator(wl))"
-L="tcleval($comparator(ll))"
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MIP
+W="tcleval($comparator(wr))"
+L=0.15
 nf=1
-mult="tcleval([expr \{($comparator(loads) + 1) / 2\}])"
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=pa}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l26 lab=pa}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=phi1}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l26 lab=clkb}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l27 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MLB
-W="tcleval($comparator(wl))"
-L="tcleval($comparator(ll))"
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIN
+W="tcleval($comparator(wk))"
+L=0.15
 nf=1
-mult="tcleval([expr \{($comparator(loads) + 1) / 2\}])"
-model=pfet_01v8
+mult=1
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l29 lab=pb}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l30 lab=pb}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l31 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MXA
-W="tcleval($comparator(wl))"
-L="tcleval($comparator(ll))"
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l28 lab=clkb}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l29 lab=phi1}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MS
+W="tcleval($comparator(wk))"
+L=0.15
 nf=1
-mult="tcleval([expr \{($comparator(loads) - 1) / 2\}])"
-model=pfet_01v8
+mult=1
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l33 lab=pb}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l34 lab=pa}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l35 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=MXB
-W="tcleval($comparator(wl))"
-L="tcleval($comparator(ll))"
+C {devices/lab_pin.sym} 20 120 0 0 {name=l32 lab=s}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l33 lab=clkb}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MNA
+W="tcleval($comparator(wi))"
+L="tcleval($comparator(li))"
 nf=1
-mult="tcleval([expr \{($comparator(loads) - 1) / 2\}])"
-model=pfet_01v8
+mult="tcleval($comparator(ni))"
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 120 0 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l36 lab=x}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l37 lab=pa}
-C {devices/lab_pin.sym} 220 180 0 0 {name=l38 lab=pb}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l39 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=MIP
+C {devices/lab_pin.sym} 220 180 0 0 {name=l38 lab=s}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MNB
+W="tcleval($comparator(wi))"
+L="tcleval($comparator(li))"
+nf=1
+mult="tcleval($comparator(ni))"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l40 lab=y}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l41 lab=pb}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l42 lab=s}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MCA
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l44 lab=oa}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l45 lab=ob}
+C {devices/lab_pin.sym} 620 180 0 0 {name=l46 lab=x}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MCB
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l48 lab=ob}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l49 lab=oa}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l50 lab=y}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MPA
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=2
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l52 lab=vdd}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l53 lab=ob}
+C {devices/lab_pin.sym} 1020 180 0 0 {name=l54 lab=oa}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l55 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPB
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=2
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l57 lab=oa}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l58 lab=ob}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l59 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MRA
 W="tcleval($comparator(wr))"
 L=0.15
 nf=1
@@ -122,132 +182,72 @@ mult=2
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 120 0 0 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l41 lab=phi1}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l42 lab=clkb}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MIN
-W="tcleval($comparator(wk))"
+C {devices/lab_pin.sym} 220 270 0 0 {name=l60 lab=vdd}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l61 lab=clkb}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l62 lab=oa}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l63 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MRB
+W="tcleval($comparator(wr))"
+L=0.15
+nf=1
+mult=2
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l64 lab=vdd}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l65 lab=clkb}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l66 lab=ob}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l67 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MRX
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 120 0 0 {name=l44 lab=clkb}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l45 lab=phi1}
-C {devices/lab_pin.sym} 620 180 0 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MS
-W="tcleval($comparator(wk))"
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l48 lab=s}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l49 lab=clkb}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MNA
-W="tcleval($comparator(wi))"
-L="tcleval($comparator(li))"
-nf=1
-mult="tcleval($comparator(ni))"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 120 0 0 {name=l52 lab=x}
-C {devices/lab_pin.sym} 980 150 0 0 {name=l53 lab=pa}
-C {devices/lab_pin.sym} 1020 180 0 0 {name=l54 lab=s}
-C {devices/lab_pin.sym} 1020 150 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNB
-W="tcleval($comparator(wi))"
-L="tcleval($comparator(li))"
-nf=1
-mult="tcleval($comparator(ni))"
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l56 lab=y}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l57 lab=pb}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l58 lab=s}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MCA
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=2
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l60 lab=oa}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l61 lab=ob}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l62 lab=x}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MCB
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=2
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l64 lab=ob}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l65 lab=oa}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l66 lab=y}
-C {devices/lab_pin.sym} 420 300 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPA
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=2
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 270 0 0 {name=l68 lab=vdd}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l69 lab=ob}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l70 lab=oa}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l69 lab=clkb}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l70 lab=x}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPB
-W="tcleval($comparator(wc))"
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MRY
+W="tcleval($comparator(wr))"
 L=0.15
 nf=1
-mult=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 270 0 0 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l73 lab=oa}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l74 lab=ob}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l73 lab=clkb}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l74 lab=y}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l75 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MRA
-W="tcleval($comparator(wr))"
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MUA
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
-mult=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l76 lab=vdd}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l77 lab=clkb}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l78 lab=oa}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l77 lab=oa}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l78 lab=q}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MRB
-W="tcleval($comparator(wr))"
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MUB
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
-mult=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 420 0 0 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l81 lab=clkb}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l82 lab=ob}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l81 lab=ob}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l82 lab=out}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MRX
-W="tcleval($comparator(wr))"
+C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MKA
+W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
@@ -255,11 +255,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 420 0 0 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} 180 450 0 0 {name=l85 lab=clkb}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l86 lab=x}
+C {devices/lab_pin.sym} 180 450 0 0 {name=l85 lab=out}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l86 lab=q}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MRY
-W="tcleval($comparator(wr))"
+C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MKB
+W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
@@ -267,105 +267,75 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 420 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 380 450 0 0 {name=l89 lab=clkb}
-C {devices/lab_pin.sym} 420 480 0 0 {name=l90 lab=y}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l89 lab=q}
+C {devices/lab_pin.sym} 420 480 0 0 {name=l90 lab=out}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MUA
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MGA
 W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 420 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l92 lab=q}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l93 lab=oa}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=q}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MUB
+C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=m1}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l95 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MHA
 W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=vdd}
-C {devices/lab_pin.sym} 780 450 0 0 {name=l97 lab=ob}
-C {devices/lab_pin.sym} 820 480 0 0 {name=l98 lab=out}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l99 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MKA
-W="tcleval($comparator(wx))"
+C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=m1}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l97 lab=out}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=MGB
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 420 0 0 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 980 450 0 0 {name=l101 lab=out}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=q}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MKB
-W="tcleval($comparator(wx))"
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l100 lab=out}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l101 lab=ob}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=m2}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MHB
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=m2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l105 lab=q}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l106 lab=out}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l107 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MGA
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
+C {devices/lab_pin.sym} 20 630 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RA
+L="tcleval([format %.3f [expr \{$comparator(rl) * $comparator(rs)\}]])"
+model="tcleval(res_xhigh_po_[string map \{. p\} [format %.2f $comparator(rw)]])"
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l108 lab=q}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l109 lab=oa}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l110 lab=m1}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MHA
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
 mult=1
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 0 {name=l112 lab=m1}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l113 lab=out}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MGB
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l109 lab=pa}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 0 0 0 {name=RB
+L="tcleval([format %.3f [expr \{$comparator(rl) * $comparator(rs)\}]])"
+model="tcleval(res_xhigh_po_[string map \{. p\} [format %.2f $comparator(rw)]])"
+spiceprefix=X
 mult=1
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 570 0 0 {name=l116 lab=out}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l117 lab=ob}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l118 lab=m2}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MHB
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l120 lab=m2}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l121 lab=q}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l123 lab=vss}
-T {OLE comparator: a preamplifier with a cross-coupled load, a clocked regenerative latch
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l112 lab=pb}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l113 lab=vss}
+T {OLE comparator: a preamplifier with res_xhigh_po loads, a clocked regenerative latch
 reset while phi1 is high, and a set-reset latch of NAND gates whose output out is high
 when inp was above inn as phi1 fell; sizes comparator(...) from sizing/integrator.tcl.} -400 -400 0 0 0.3 0.3 {}

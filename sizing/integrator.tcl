@@ -71,16 +71,17 @@ array set ota {
 }
 
 # OLE comparator: a preamplifier, a clocked regenerative latch and a
-# set-reset latch of NAND gates. The preamplifier's pair is nfin fingers of win by lin
-# per device; its tail is ut fingers of wt by lt, mirrored from one such
-# finger that the bias's pcmp1 branch feeds. Each side's pfet load is
-# loads fingers of wl by ll (an odd count), of which (loads + 1) / 2 form
-# a diode and the rest a cross-coupled device that raises the gain. The
-# latch's input devices are ni fingers of wi by li each, its tail and the
-# clock inverter's nfet one finger of wk each. Its cross-coupled devices
-# and the set-reset latch's pfets gated by them are fingers of wc, its reset pfets
-# and the clock inverter's pfet fingers of wr, all at the least length.
-# The set-reset latch's other devices are fingers of wx.
+# set-reset latch of NAND gates. The preamplifier's pair is nfin fingers
+# of win by lin per device; its tail is ut fingers of wt by lt, mirrored
+# from one such finger that the bias's pcmp1 branch feeds. Each side's
+# load is rs segments of rl by rw of res_xhigh_po, the bias's own
+# material, so that the gain gm R follows neither the resistor corner
+# nor the bias current. The latch's input devices are ni fingers of wi by
+# li each, its tail and the clock inverter's nfet one finger of wk each.
+# Its cross-coupled devices and the set-reset latch's devices gated by
+# them are fingers of wc, its reset pfets and the clock inverter's pfet
+# fingers of wr, all at the least length. The set-reset latch's other
+# pfets are fingers of wx.
 array set comparator {
     win   4.0
     lin   0.5
@@ -88,9 +89,9 @@ array set comparator {
     wt    1.0
     lt    0.5
     ut    6
-    wl    4.0
-    ll    1.0
-    loads 5
+    rw    0.35
+    rl    6.75
+    rs    4
     wi    4.0
     li    0.5
     ni    2

@@ -6,11 +6,6 @@ package require leyden
 
 leyden::cell_begin comparator
 array set size [array get comparator]
-foreach name {loads} {
-    if {$size($name) % 2 == 0} {
-        error "comparator: $name must be odd, not $size($name)"
-    }
-}
 foreach name {ut ni} {
     if {$size($name) % 2} {
         error "comparator: $name must be even, not $size($name)"
@@ -32,29 +27,6 @@ proc fingers {length args} {
     return $active
 }
 
-# Preamplifier loads in two rows, the second the first with pa and pb
-# swapped. In each, drain columns alternate between vdd columns and the
-# gates alternate, so that each side has (loads + 1) / 2 diode fingers and
-# the rest cross-coupled ones in all.
-set load_rows {}
-foreach first {pa pb} second {pb pa} {
-    set columns [list $first]
-    set active {}
-    for {set k 1} {$k <= $size(loads) + 1} {incr k} {
-        if {$k % 2 == 0} {
-            lappend columns vdd
-        } else {
-            lappend columns [expr {$k % 4 == 1 ? $first : $second}]
-        }
-    }
-    lappend columns vdd
-    for {set k 1} {$k <= $size(loads)} {incr k} {
-        set gate [expr {$k % 2 ? $first : $second}]
-        lappend active [expr {$gate eq "pa" ? "top" : "bottom"}] $gate [steps ll]
-    }
-    lappend load_rows [leyden::row_of pfet [steps wl] $columns $active {pa} {pb vdd}]
-}
-
 # Latch pfets, with the set-reset latch's pfets gated by oa and ob at
 # either end
 set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd qb qb} \
@@ -62,7 +34,7 @@ set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd qb qb} \
 
 # Reset pfets of oa, ob, x and y, and the clock inverter's pfet
 set reset_p [leyden::row_of pfet [steps wr] {x x vdd oa vdd clkb vdd ob vdd y y} \
-    [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb oa x} {phi1 ob y vdd}]
+    [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb vdd oa x} {phi1 vdd ob y}]
 
 # Set-reset latch of two NAND gates: q from oa and qb, qb from ob and q.
 # The pfets gated by oa and ob stand with the latch's pfets; each nfet
@@ -73,9 +45,13 @@ set nand_a [leyden::row_of nfet [steps wc] {q q m1 m1} [fingers $lmin top oa] {o
 set nand_b [leyden::row_of nfet [steps wc] {qb qb m2 m2} [fingers $lmin top ob] {ob qb} {m2}]
 
 # Latch nfets: each side's cross-coupled device, the input devices and
-# the tail with the clock inverter's nfet
+# the tail with the clock inverter's nfet. The straps are chosen so that
+# each net of a pair has the same kind of neighbours as its partner: the
+# second cross-coupled row is the first turned over, so that x and y face
+# each other, and vdd or vss straps keep the clocks and s, which move as
+# the latch fires, as far from oa as from ob.
 set cross_a [leyden::row_of nfet [steps wc] {x x oa x x} [fingers $lmin top ob top ob] {ob oa} {x}]
-set cross_b [leyden::row_of nfet [steps wc] {y y ob y y} [fingers $lmin top oa top oa] {oa ob} {y}]
+set cross_b [leyden::row_of nfet [steps wc] {y y ob y y} [fingers $lmin bottom oa bottom oa] {y} {oa ob}]
 set columns {s s}
 set active {}
 foreach drain {x y} side {top bottom} gate {pa pb} {
@@ -85,7 +61,7 @@ foreach drain {x y} side {top bottom} gate {pa pb} {
     }
 }
 lappend columns s
-set inputs [leyden::row_of nfet [steps wi] $columns $active {pa x} {pb y s}]
+set inputs [leyden::row_of nfet [steps wi] $columns $active {pa x s vss} {pb y s}]
 set tail_n [leyden::row_of nfet [steps wk] {s s vss clkb clkb} [fingers $lmin top clkb bottom phi1] {clkb s} {phi1 vss}]
 
 # Preamplifier tail: the diode on ibn at the left, then the tail fingers
@@ -98,7 +74,7 @@ set active [lrepeat [expr {$size(ut) + 1}] top ibn [steps lt]]
 set tail [leyden::row_of nfet [steps wt] $columns $active {ibn tail} {vss}]
 
 # The pfet rows over the nfet rows, a ring gap between the groups
-set pfets [concat $load_rows [list $nand_p $cross_p $reset_p]]
+set pfets [list $nand_p $cross_p $reset_p]
 set nfets [list $nand_a $nand_b $nand_n $cross_a $cross_b $inputs $tail_n $tail]
 set lowest_pfet [expr {[llength $pfets] - 1}]
 lset pfets $lowest_pfet [dict replace [lindex $pfets $lowest_pfet] space [leyden::ring_gap $ring]]
@@ -112,7 +88,7 @@ set rows [concat $pfets $nfets]
 # to them just pass the widest row, or until the first spine stands at
 # the rows' left edge
 set nets {tail clkb m1 q oa x pa pb y ob qb m2 s phi1}
-set always {tail}
+set always {tail pa pb}
 set spines 0
 foreach net $nets {
     set straps 0
@@ -143,6 +119,61 @@ foreach kind {n p} group [list [lrange $placed 0 [expr {$count - 1}]] [lrange $p
     }
 }
 
+# Preamplifier loads: one chain of 2 rs segments over the pfet ring,
+# heads down, from pa (pin A) to pb (pin B), tapped to vdd at the joint
+# in its middle, which lies at the bottom since rs is even. The joint's
+# head is the second segment's, level with pin A.
+if {$size(rs) % 2} {
+    error "comparator: rs must be even, so that the loads' joint is at the bottom, not $size(rs)"
+}
+set loads [leyden::place [list leyden::resistor -w $size(rw) -l $size(rl) -segments [expr {2 * $size(rs)}]] \
+    -beside [dict get $guard(n) bbox] -side above -space [leyden::rule difftap.11] -align left]
+set segments [dict get $loads segments]
+set shift [expr {[lindex $segments $size(rs) 0] - [lindex $segments 0 0]}]
+lassign [dict get $loads pins A] hx0 hy0 hx1 hy1
+set tap [list [format %.3f [expr {$hx0 + $shift}]] $hy0 [format %.3f [expr {$hx1 + $shift}]] $hy1]
+set inset [leyden::um [expr {max([leyden::rule_grid m1.4], [leyden::rule_grid m1.5])}]]
+lassign $tap tx0 ty0 tx1 ty1
+box values [expr {$tx0 + $inset}]um [expr {$ty0 + $inset}]um [expr {$tx1 - $inset}]um [expr {$ty1 - $inset}]um
+paint mcon
+box values ${tx0}um ${ty0}um ${tx1}um ${ty1}um
+paint m1
+
+# A point on a ring's side, on the middle of its contacts
+proc ring_point {box kind side at} {
+    lassign $box x0 y0 x1 y1
+    set inset [expr {0.145 + ($kind eq "n" ? [leyden::rule difftap.10] : 0)}]
+    switch -- $side {
+        top    { return [list $at [format %.3f [expr {$y1 - $inset}]]] }
+        bottom { return [list $at [format %.3f [expr {$y0 + $inset}]]] }
+    }
+}
+proc middle {box axis} {
+    lassign $box x0 y0 x1 y1
+    set value [expr {$axis eq "x" ? ($x0 + $x1) / 2.0 : ($y0 + $y1) / 2.0}]
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# The tap down to the pfet ring, A and B over to the spines of pa and pb,
+# and the loads' ring on met4 down to the nfet ring. Both runs are level
+# with the heads, so A must lie left of pa's spine and B right of pb's.
+set spines [dict get $drawn spines]
+leyden::wire -from $tap -from_layer m1 -to [ring_point [dict get $guard(n) bbox] n top [middle $tap x]] -to_layer m1 -layer m2
+set runs {}
+foreach pin {A B} net {pa pb} {
+    lassign [leyden::box_um [dict get $spines $net]] sx0 - sx1 sy1
+    set x [middle [list $sx0 0 $sx1 0] x]
+    set from [dict get $loads pins $pin]
+    lappend runs [lsort -real [list [middle $from x] $x]]
+    leyden::wire -from $from -from_layer m1 -to [list $x [format %.3f [expr {$sy1 - 0.2}]]] -layer m3 -bend hv
+}
+if {[lindex $runs 0 1] + 0.6 > [lindex $runs 1 0]} {
+    error "comparator: the runs of pa and pb from the loads overlap ([join $runs { and }])"
+}
+set x [format %.3f [expr {[lindex [dict get $loads bbox] 0] + 1.0}]]
+leyden::wire -from [ring_point [dict get $loads bbox] p bottom $x] -from_layer m1 \
+    -to [ring_point [dict get $guard(p) bbox] p top $x] -to_layer m1 -layer m4
+
 # The input pair under the nfet ring
 set pair [leyden::place [list leyden::nmos_pair -w $size(win) -l $size(lin) -nf $size(nfin) -pattern ABBA] \
     -beside [dict get $guard(p) bbox] -side below -space [leyden::rule difftap.3] -align left]
@@ -159,7 +190,6 @@ proc join_spine {strap spine} {
     leyden::wire -from [list $sx0 $sy0 $sx1 [expr {$sy0 + 0.4}]] -from_layer m3 \
         -to [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1] -to_layer m2 -layer m3
 }
-set spines [dict get $drawn spines]
 join_spine [lindex [dict get $pair straps DA] 0] [dict get $spines pa]
 join_spine [lindex [dict get $pair straps DB] 0] [dict get $spines pb]
 join_spine [lindex [dict get $pair straps S] 0] [dict get $spines tail]
