@@ -183,8 +183,12 @@ hand-ota: build/netlist/bias.spice build/netlist/ota.spice
 		grep -E '^gain_centre_db = [-0-9]' ota_dc.log || { echo 'hand-ota: ota_dc printed no gain_centre_db'; exit 1; }; exit $$status
 
 # The comparator's offset spread from Pelgrom's law, from the operating
-# point of its schematic netlist at tt with the bias feeding its tail
+# point of its schematic netlist at tt with the bias feeding its tail; the
+# loads' size comes from the sizing file
 hand-comparator: build/netlist/bias.spice build/netlist/comparator.spice
+	@mkdir -p build/hand
+	@echo 'source sizing/integrator.tcl; puts ".param load_w = $$comparator(rw) load_l = [expr {$$comparator(rl) * $$comparator(rs)}]"' \
+		| tclsh > build/hand/comparator_load.spice
 	@$(MAKE) --no-print-directory hand-run DECK=comparator_offset CELL="bias comparator"
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:

@@ -2,23 +2,28 @@
 
 * The comparator's tail is fed by the bias's pcmp1 branch and both inputs
 * sit at 1.2 V, with phi1 high, so the latch is reset and only the
-* preamplifier conducts. The model gives each finger a threshold spread of
-* its matching constant over the square root of the finger's area, times
-* the size factor of its delvto expression for an nfet and none for a
-* pfet, and no other mismatch. The extracted netlist holds every finger as
-* its own device, so a device of n fingers has the finger's spread over the
-* square root of n. Each device's spread reaches the input as its gm over
-* that of the input device: the pair directly, each load through its own
-* gm, the latch's input devices through the preamplifier's gain as well.
-* The latch's cross-coupled devices are left out, since their part depends
-* on the regeneration and not on an operating point.
+* preamplifier conducts. The model gives each nfet finger a threshold
+* spread of its matching constant over the square root of the finger's
+* area, times the size factor of its delvto expression, and each
+* res_xhigh_po a relative spread of its own constant over the square root
+* of its area. The extracted netlist holds every finger as its own device,
+* so a device of n fingers has the finger's spread over the square root of
+* n; the loads' segments in series add up to one resistor's spread. Each
+* spread reaches the input as follows: the pair's directly, a load's as its
+* relative change times the side's current over the pair's gm, and the
+* latch's input devices' through the preamplifier's gain. The latch's
+* cross-coupled devices are left out, since their part depends on the
+* regeneration and not on an operating point. make hand-comparator writes
+* the loads' width and summed length to comparator_load.spice.
 .include models.spice
 .include bias.spice
 .include comparator.spice
+.include comparator_load.spice
 .param vdd = 1.8
 .param vcmi = 1.2
 .csparam avt_n = {sw_mm_vth0_sky130_fd_pr__nfet_01v8}
-.csparam avt_p = {sw_mm_vth0_sky130_fd_pr__pfet_01v8}
+.csparam ar = {sw_mm_sky130_fd_pr__res_xhigh_po}
+.csparam load_area = {load_w * load_l}
 
 Vdd vdd 0 {vdd}
 Vphi1 phi1 0 {vdd}
@@ -51,7 +56,6 @@ echo "preamp_gain = $&gain"
 * Spread of one finger of each device, in mV, and of each device referred
 * to the input; both sides of the comparator count alike
 let avt_n_mv = avt_n * 1e3
-let avt_p_mv = avt_p * 1e3
 let gm_in = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm_in_us = gm_in * 1e6
 echo "gm_input_us = $&gm_in_us"
@@ -75,17 +79,13 @@ foreach device m1 mna
     let index = index + 1
 end
 
-* The loads, each through its own gm
-foreach device mla mxa
-    let w = @m.xcmp.x{$device}.msky130_fd_pr__pfet_01v8[w] * 1e6
-    let l = @m.xcmp.x{$device}.msky130_fd_pr__pfet_01v8[l] * 1e6
-    let fingers = @m.xcmp.x{$device}.msky130_fd_pr__pfet_01v8[m]
-    let finger = avt_p_mv / sqrt(w * l)
-    let part = finger / sqrt(fingers) * @m.xcmp.x{$device}.msky130_fd_pr__pfet_01v8[gm] / gm_in
-    echo "finger_sigma_mv_{$device} = $&finger"
-    echo "input_sigma_mv_{$device} = $&part"
-    let sigma_sq = sigma_sq + 2 * part * part
-end
+* The loads, each as its relative spread times the side's current over gm
+let relative = ar / sqrt(load_area)
+let part = relative * @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[id] / gm_in * 1e3
+let relative_pct = relative * 100
+echo "load_sigma_pct = $&relative_pct"
+echo "input_sigma_mv_load = $&part"
+let sigma_sq = sigma_sq + 2 * part * part
 let offset_sigma_hand_mv = sqrt(sigma_sq)
 echo "offset_sigma_hand_mv = $&offset_sigma_hand_mv"
 .endc

@@ -52,6 +52,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
 | `make ota-stacks` | R(V) of the OTA's candidate output stacks and their gain drop, with ideal bias, at tt, ss and the hot crossing (`benches/study/ota_stacks.py`); not part of `make test` |
 | `make ota-crossings` | `ota_dc` and `ota_step` on the extracted bias and OTA at the block's corners and crossings, one run a point; not part of `make test` |
+| `make comparator-crossings` | `signoff sim signoff/comparator_crossings.toml comparator --samples 0`, the comparator bench on the extracted bias and comparator at the block's corners and crossings, one run a point; not part of `make test` |
 | `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
 
 ## Configurations
@@ -63,6 +64,7 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `signoff/bias_temperature.toml` | the bias's rows at the block's corners and at the crossings, with a copy of res_xhigh_po that keeps its temperature coefficients |
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 | `signoff/ota_crossings.toml` | `ota_dc` and `ota_step` at the same points, run outside CI by `make ota-crossings` |
+| `signoff/comparator_crossings.toml` | the comparator bench at the same points, run outside CI by `make comparator-crossings` |
 
 The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`, and the comparator's, from its bench `comparator`, in `signoff/comparator.rows.toml`.
 
@@ -89,7 +91,7 @@ The OTA (`ota`, sizes in the array `ota` of `sizing/integrator.tcl`) takes its c
 
 The benches read its internal nets `dt` (the tail diode), `cmfb` (the sinks' gate) and `crpt`, `crpb`, `crnt`, `crnb` (the refresh capacitors' plates), so a redrawn OTA must keep those names.
 
-The comparator (`comparator`, sizes in the array `comparator` of `sizing/integrator.tcl`) is the overload estimator's decision. A preamplifier with a cross-coupled pfet load drives a clocked regenerative latch, which is reset while phi1 is high and decides when phi1 falls, and a set-reset latch of NAND gates holds the decision until phi1 falls again. Its tail current is a multiple of the current that the bias's pcmp1 or pcmp2 branch feeds into `ibn`. Its pins are in this order:
+The comparator (`comparator`, sizes in the array `comparator` of `sizing/integrator.tcl`) is the overload estimator's decision. A preamplifier with res_xhigh_po loads drives a clocked regenerative latch, which is reset while phi1 is high and decides when phi1 falls, and a set-reset latch of NAND gates holds the decision until phi1 falls again. Its tail current is a multiple of the current that the bias's pcmp1 or pcmp2 branch feeds into `ibn`. Its pins are in this order:
 
 | Pins | Meaning |
 |---|---|
