@@ -78,10 +78,10 @@ array set ota {
 # material, so that the gain gm R follows neither the resistor corner
 # nor the bias current. The latch's input devices are ni fingers of wi by
 # li each, its tail and the clock inverter's nfet one finger of wk each.
-# Its cross-coupled devices and the set-reset latch's devices gated by
-# them are fingers of wc, its reset pfets and the clock inverter's pfet
-# fingers of wr, all at the least length. The set-reset latch's other
-# pfets are fingers of wx.
+# Its cross-coupled devices, the set-reset latch's nfets and its pfets
+# gated by the latch are fingers of wc, the latch's reset pfets and the
+# clock inverter's pfet fingers of wr, all at the least length. The
+# set-reset latch's other pfets are fingers of wx.
 array set comparator {
     win   4.0
     lin   0.5

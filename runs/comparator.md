@@ -1,0 +1,95 @@
+# Comparator figures
+
+The comparator is the decision of the overload estimator, the cell `comparator`. A preamplifier drives a clocked regenerative latch, and a set-reset latch holds the latch's decision, as in the reference paper's reference [16] (Yin, Op't Eynde and Sansen). Its sizes are the array `comparator` in `sizing/integrator.tcl`.
+
+## Circuit
+
+| Part | Devices | Sizes |
+|---|---|---|
+| Input pair | M1 and M2, nfet_01v8, drawn by `nmos_pair` in one ABBA row | 4 fingers of 4 um by 0.5 um each |
+| Tail | MT, mirrored from the diode MD that the bias's pcmp1 branch feeds (0.49 uA at tt) | 6 fingers and 1 finger of 1 um by 0.5 um |
+| Loads | RA and RB, res_xhigh_po from vdd to pa and pb, one chain drawn by `resistor` and tapped to vdd at its middle | 0.35 um wide, 4 segments of 6.75 um each (about 200 kOhm) |
+| Clock inverter | MIP and MIN, clkb from phi1 | pfet 2 fingers of 0.84 um, nfet 2 um |
+| Regenerative latch | a StrongARM latch: tail MS on clkb, input devices MNA and MNB on pa and pb, cross-coupled nfets MCA and MCB and pfets MPA and MPB, reset pfets MRA, MRB on oa and ob and MRX, MRY on x and y | MS 2 um, MNA and MNB 2 fingers of 4 um by 0.5 um, the cross-coupled devices 2 fingers of 1 um, the reset pfets 0.84 um |
+| Set-reset latch | two NAND gates, q from oa and out, out from ob and q | the nfets and the pfets gated by oa and ob 1 um, the pfets gated by q and out 0.42 um, all at 0.15 um |
+
+While phi1 is high, clkb is low, so the latch's tail is off and its reset pfets hold oa, ob, x and y at vdd. Both NAND inputs from the latch are then high, so the set-reset latch keeps the last decision. When phi1 falls, the latch regenerates from the preamplifier's output, and the side whose input device carries more current pulls its output low. ob falls when inp is above inn, which sets out high. The outputs of the latch stay where they fell until phi1 rises again.
+
+The loads are of the bias's own resistor material. The pair runs near weak inversion, so its gm follows the bias current, which follows T over R (Bias figures, Hand comparisons), and the preamplifier's gain gm R and the drop I R across each load change little over the corners. The drop is about 0.3 V, so the latch's input devices see about 1.5 V on their gates at every point. An earlier design had pfet loads (diodes with cross-coupled devices), whose drop left the preamplifier's outputs near 0.5 V at ss, -40 C and 1.62 V. There the latch decided only 137 ns after phi1 fell (schematic netlist, own run of the comparator bench), and on the extracted layout it made no decision at all (ss_cold) and took 6.3 ns at tt_cold.
+
+The first layout had the keeping inverters of a ratioed set-reset latch in place of the NAND gates. Their pull-down had to lose against the pull-up at ff and win quickly at ss, and a length of 0.3 um that took 2.98 ns at ss took 4.72 ns at ff, so the ratioed latch was replaced.
+
+## Layout
+
+The cell is one stack of finger rows drawn by the row code, with the pfet rows in an n-tap ring under the loads and the nfet rows in a p-tap ring over the input pair. Each row holds the devices that share its two gate nets. The spines that join the rows stand over the right of the rows, inside the rings, in an order in which each net of a pair has its partner at the mirror place (pa and pb in the middle, then x and y, oa and ob, q and out, m1 and m2). The straps are chosen so that each net of a pair has the same kind of neighbour as its partner, the second cross-coupled nfet row is the first turned over so that x and y face each other, and vdd and vss straps keep the clocks and the tail node s, which move as the latch fires, as far from oa as from ob.
+
+Before the straps were balanced, the extracted cell had an offset of -1.6 mV at tt and -3.2 mV at ff with no mismatch, mostly from 1.65 fF of oa against 0.35 fF of ob to clkb and 0.18 fF against 1.39 fF to phi1. After it the offset without mismatch is within 0.03 mV of zero at every point below.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 773.25 um2, 10.35 um by 74.71 um | `signoff run signoff/integrator.toml --only drc,lvs,pex`, figure comparator.area_um2 |
+| Wiring | 174.2 fF | the same run, comparator.wiring_fF |
+| DRC, LVS, extraction | pass | the same run, which also passed for bias and ota |
+| Ring closure | 69 gates in 4 closed rings | `make check-rings` |
+
+The plan allows about 800 um2 for the two comparators with their set-reset latches (architecture, Area), so the two drawn comparators take about twice that. Most of the area goes to the height of the rows: a row holds the devices of two gate nets at most, so the latch and the set-reset latch take eight rows of one to eight fingers, each with its straps, and the fourteen spines set the width. No smaller arrangement was tried.
+
+## Figures
+
+The bench `comparator` runs the real bias with its pcmp1 branch feeding the comparator's ibn. Each input is 50 fF that an ideal switch charges to its level during phase 1 and leaves floating from 2 ns before phi1 falls. A successive-approximation servo outside the cells moves the differential input after each of 11 decisions, against the decision, by a step that halves from 25.6 mV, and the offset is where it ends (25 uV resolution, 51.2 mV range). The input is then set 10 mV below, above and below the offset found.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | input offset of the run, where the search ended |
+| `delay_ns` | from phi1 falling through half of vdd to out crossing half of vdd, at 10 mV overdrive, worse of rising and falling |
+| `kickback_mv` | largest change of the floating differential input within 20 ns after phi1 falls, against its value 1 ns before, worse of the two decisions |
+| `current_ua` | mean current into the comparator's vdd over the periods after the first, the latches' switching included |
+| `preamp_ua` | mean current into vdd over the last 30 ns of phase 1, when only the preamplifier conducts |
+
+The current of the diode MD comes from the bias's vdd and is not in either current.
+
+Corners, from `make comparator-crossings` on the commit "Comparator: res_xhigh_po loads, so that the latch's inputs sit high enough at the cold crossings; straps for a symmetric latch; its crossings" (one run a point, extracted bias and comparator, kit's resistor model). tt, ss and ff read the same with `signoff sim signoff/integrator.toml comparator --corner tt` (and ss, ff) on the same tree.
+
+| Point | delay_ns | offset_mv | kickback_mv | current_ua | preamp_ua |
+|---|---|---|---|---|---|
+| tt | 1.228 | -0.025 | 2.32 | 3.89 | 2.89 |
+| ss | 2.084 | 0.014 | 2.35 | 4.17 | 3.25 |
+| ff | 0.834 | 0.025 | 2.22 | 3.98 | 2.87 |
+| tt_cold (tt, 1.8 V, -40 C) | 1.156 | 0.028 | 2.26 | 3.29 | 2.29 |
+| tt_hot (tt, 1.8 V, 125 C) | 1.363 | -0.025 | 2.31 | 5.01 | 3.93 |
+| ss_cold (ss, 1.62 V, -40 C, res high) | 1.816 | -0.025 | 2.22 | 2.73 | 1.86 |
+| ff_hot (ff, 1.62 V, 125 C, res low) | 1.533 | -0.025 | 2.28 | 5.84 | 4.77 |
+| ss_low (ss, 1.62 V, 125 C, res low) | 2.076 | 0.025 | 2.36 | 5.46 | 4.55 |
+| ff_high (ff, 1.98 V, -40 C, res high) | 0.832 | 0.025 | 2.22 | 3.16 | 2.05 |
+
+Over 40 mismatch samples at tt (`signoff sim signoff/integrator.toml comparator --corner tt`, which runs the sample row's samples too), the offset spreads with a sigma of 2.11 mV (-4.83 mV to 6.38 mV), the delay lies between 1.174 ns and 1.318 ns, the kickback between 1.89 mV and 3.35 mV and the current between 3.12 uA and 5.01 uA. The same 40 samples at ss and at ff, which `signoff sim` also runs but the sample row does not judge, spread by 2.22 mV and 1.70 mV, with delays of 1.908 ns to 2.362 ns and 0.803 ns to 0.872 ns. The current follows the bias's reference, whose own spread is 9.5 % sigma over mean (Bias figures, Mismatch).
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| comparator_delay (locked, stretch) | at most 3 ns | 2.084 ns | ss |
+| comparator_offset | at most 3 mV sigma | 2.11 mV | 40 samples at tt |
+| comparator_current | at most 8 uA | 4.17 uA | ss |
+| comparator_kickback (stretch) | at most 5 mV | 2.35 mV | ss |
+
+Every row is met at tt, ss and ff, and the rows without samples also at every crossing. The offset row's 3 mV is the design's stated sigma. The estimator divides its threshold error by its attenuation of about 0.35, so 3 mV sigma is about 9 mV sigma of the 50 mV that the threshold may err. The kickback comes after the latch has decided, and each input is recharged in the next phase 1. Its 5 mV limit is about 14 mV at the estimator's summing nodes. The preamplifier draws 2.89 uA at tt against the plan's 8 uA, and the whole comparator 3.89 uA.
+
+ngspice drops the temperature coefficients of the kit's res_xhigh_po (design review N3). The crossing runs' decks were therefore run again by hand with ngspice, with every res_xhigh_po of the extracted bias and comparator replaced by the copy in `benches/xhigh_po_tc.spice`, as `benches/bias_temperature.py` does for `bias_dc`. No make target runs this yet. The delays moved by 0.02 ns at most. The current rose at the hot points to 5.28 uA at ss, 6.24 uA at tt_hot, 6.84 uA at ss_low and 7.17 uA at ff_hot, within the row's 8 uA, and fell to 2.43 uA at ss_cold.
+
+## Hand comparison
+
+`make hand-comparator` runs `benches/hand/comparator_offset.sp` at tt on the schematic netlists of bias and comparator, with phi1 high and both inputs at 1.2 V. It reads gm of the input device and the preamplifier's gain from the operating point, and takes each device's spread from the model's matching terms: 3.356 mV um over the square root of a finger's area times the size factor of its delvto expression for an nfet, and 4.64 % um over the square root of the area for res_xhigh_po.
+
+| Part | Spread | At the input |
+|---|---|---|
+| Input device, 4 fingers of 4 um by 0.5 um | 2.80 mV a finger | 1.40 mV a side |
+| Load, 0.35 um by 27 um | 1.51 % | 0.63 mV a side (1.51 % of 1.44 uA over 34.7 uS) |
+| Latch input device, 2 fingers of 4 um by 0.5 um | 2.80 mV a finger | 0.30 mV a side (over the gain of 6.57) |
+| Both sides | | 2.21 mV |
+
+The 40 samples above spread by 2.11 mV, 0.95 times the hand figure. The cross-coupled devices of the latch are left out of the hand figure, because their part depends on the regeneration and not on an operating point.
+
+## Run time
+
+`signoff sim signoff/integrator.toml comparator --corner tt` took 159 s on 2 cores for its 41 runs, about 7.8 s a run. In `signoff run signoff/integrator.toml` the bench adds 43 runs (3 corners and 40 samples at tt), about 2.8 min on 2 cores, to a CI run that already exceeds its budget (`part:ota:ci_time`).
+
+The bench uses Gear's method with breakpoints through each falling edge of phi1 and a largest step of 1 ns. With the trapezoidal rule and 0.2 ns steps throughout, the search on the first schematic netlist ended 7.2 mV from zero at tt, because the regeneration fell between two steps. With the deck as committed, the first schematic netlist read offsets within 0.15 mV and delays within 3 % of a run with 20 ps steps at tt, ss and ff.
