@@ -10,11 +10,11 @@
 * A successive-approximation servo outside the cell finds the input
 * offset: after each decision it moves the differential input against
 * that decision by a step that halves every period, from 25.6 mV down to
-* 25 uV, so it finds an offset within 51.2 mV either way to 25 uV. After
+* 25 uV, so it finds an offset within 51.175 mV either way to 25 uV. After
 * the search the input is set 10 mV either side of the offset found, in
 * the order below, up, down, so that the output toggles in both
-* directions; a decision that does not toggle leaves a delay measure
-* without a crossing, which voids the run. The kickback is the largest
+* directions; a decision that does not toggle runs a measure that must
+* fail, which voids the run, and prints no delay. The kickback is the largest
 * change of the floating differential input within 20 ns after phi1
 * falls, against its value 1 ns before.
 .param period = 312.5n
@@ -40,6 +40,8 @@
 .csparam phase = {phase}
 .csparam search = {search}
 .csparam half = {vdd / 2}
+.csparam reach = {span * (2 - pow(2, 1 - search))}
+.csparam resolution = {span * pow(2, 1 - search)}
 
 * Supplies and clock; the comparator's supply runs through Vmeter
 Vdd vdd 0 {vdd}
@@ -94,9 +96,18 @@ Rsteps steps 0 1k
 set num_threads=1
 run
 
-* Offset: where the search ended
+* Offset: where the search ended. A search that ends at the edge of its
+* range has not found the offset, so it runs a measure that must fail,
+* which voids the run.
 let last = length(time) - 1
-let offset_mv = v(servo)[last] * 1e3
+let found = v(servo)[last]
+if abs(found) gt reach - resolution / 2
+    echo "the search ended at the edge of its range, so the offset lies beyond it"
+    meas tran beyond when v(servo)=1 cross=1
+    let offset_mv = beyond * 1e3
+else
+    let offset_mv = found * 1e3
+end
 echo "offset_mv = $&offset_mv"
 
 * Delay and kickback in the periods that decide up (search + 2) and down
@@ -110,7 +121,12 @@ foreach direction rise fall
     meas tran t_clock when v(phi1)=$&half fall=$&count
     let from = t_clock - 1n
     let to = t_clock + 20n
+    let t_out = 0
     meas tran t_out when v(out)=$&half $direction=1 td=$&t_clock
+    if t_out le t_clock
+        echo "out did not toggle in the $direction period"
+        meas tran toggled when v(servo)=1 cross=1
+    end
     meas tran before find vdiff at=$&from
     meas tran highest max vdiff from=$&from to=$&to
     meas tran lowest min vdiff from=$&from to=$&to
@@ -120,9 +136,11 @@ foreach direction rise fall
     let kick[index] = (up + down + abs(up - down)) / 2
     let index = index + 1
 end
-let delay_ns = vecmax(delay) * 1e9
 let kickback_mv = vecmax(kick) * 1e3
-echo "delay_ns = $&delay_ns"
+if vecmin(delay) gt 0
+    let delay_ns = vecmax(delay) * 1e9
+    echo "delay_ns = $&delay_ns"
+end
 echo "kickback_mv = $&kickback_mv"
 
 * Supply current of the cell over the whole periods after the warm-up,

@@ -36,7 +36,9 @@ The plan allows about 800 um2 for the two comparators with their set-reset latch
 
 ## Figures
 
-The bench `comparator` runs the real bias with its pcmp1 branch feeding the comparator's ibn. Each input is 50 fF that an ideal switch charges to its level during phase 1 and leaves floating from 2 ns before phi1 falls. A successive-approximation servo outside the cells moves the differential input after each of 11 decisions, against the decision, by a step that halves from 25.6 mV, and the offset is where it ends (25 uV resolution, 51.2 mV range). The input is then set 10 mV below, above and below the offset found.
+The bench `comparator` runs the real bias with its pcmp1 branch feeding the comparator's ibn. Each input is 50 fF that an ideal switch charges to its level during phase 1 and leaves floating from 2 ns before phi1 falls. A successive-approximation servo outside the cells moves the differential input after each of 11 decisions, against the decision, by a step that halves from 25.6 mV, and the offset is where it ends (25 uV resolution, 51.175 mV either way). The input is then set 10 mV below, above and below the offset found. A search that ends at the edge of its range, or an output that does not toggle, runs a measure that must fail, so that signoff voids the run.
+
+`tests/test_comparator_bench.py` (run by `make unit`) runs the deck on an ideal comparator whose offset, rising and falling delays and kickback after each decision are set: a slower rise with a larger kick after the rising decision, then a slower fall with a larger kick after the falling one, so that each figure must pick the worse of two unequal values in both orders; an offset of 51.1 mV, which must be found, and one of 51.2 mV, which must fail; and an output that never toggles, which must fail and print no delay.
 
 | Figure | Meaning |
 |---|---|
