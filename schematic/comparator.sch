@@ -280,7 +280,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 420 0 0 {name=l92 lab=q}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l93 lab=oa}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=m1}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=ma}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MHA
 W="tcleval($comparator(wc))"
@@ -290,7 +290,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=m1}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=ma}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l97 lab=out}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l99 lab=vss}
@@ -304,7 +304,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 420 0 0 {name=l100 lab=out}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l101 lab=ob}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=m2}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=mb}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l103 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MHB
 W="tcleval($comparator(wc))"
@@ -314,7 +314,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=m2}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=mb}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l105 lab=q}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l107 lab=vss}

@@ -29,20 +29,20 @@ proc fingers {length args} {
 
 # Latch pfets, with the set-reset latch's pfets gated by oa and ob at
 # either end
-set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd qb qb} \
-    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa q} {ob qb vdd}]
+set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd out out} \
+    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa q} {ob out vdd}]
 
 # Reset pfets of oa, ob, x and y, and the clock inverter's pfet
 set reset_p [leyden::row_of pfet [steps wr] {x x vdd oa vdd clkb vdd ob vdd y y} \
     [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb vdd oa x} {phi1 vdd ob y}]
 
-# Set-reset latch of two NAND gates: q from oa and qb, qb from ob and q.
+# Set-reset latch of two NAND gates: q from oa and out, out from ob and q.
 # The pfets gated by oa and ob stand with the latch's pfets; each nfet
 # stack has its device gated by oa or ob on top.
-set nand_p [leyden::row_of pfet [steps wx] {q q vdd qb qb} [fingers $lmin top qb bottom q] {qb} {q vdd}]
-set nand_n [leyden::row_of nfet [steps wc] {m1 m1 vss m2 m2} [fingers $lmin top qb bottom q] {qb m1} {q m2 vss}]
-set nand_a [leyden::row_of nfet [steps wc] {q q m1 m1} [fingers $lmin top oa] {oa q} {m1}]
-set nand_b [leyden::row_of nfet [steps wc] {qb qb m2 m2} [fingers $lmin top ob] {ob qb} {m2}]
+set nand_p [leyden::row_of pfet [steps wx] {q q vdd out out} [fingers $lmin top out bottom q] {out} {q vdd}]
+set nand_n [leyden::row_of nfet [steps wc] {ma ma vss mb mb} [fingers $lmin top out bottom q] {out ma} {q mb vss}]
+set nand_a [leyden::row_of nfet [steps wc] {q q ma ma} [fingers $lmin top oa] {oa q} {ma}]
+set nand_b [leyden::row_of nfet [steps wc] {out out mb mb} [fingers $lmin top ob] {ob out} {mb}]
 
 # Latch nfets: each side's cross-coupled device, the input devices and
 # the tail with the clock inverter's nfet. The straps are chosen so that
@@ -87,16 +87,16 @@ set rows [concat $pfets $nfets]
 # row, so a negative clear moves them left until the straps it runs out
 # to them just pass the widest row, or until the first spine stands at
 # the rows' left edge
-set nets {tail clkb m1 q oa x pa pb y ob qb m2 s phi1}
+set nets {tail clkb ma q oa x pa pb y ob out mb s phi1}
 set always {tail pa pb}
-set spines 0
+set spine_count 0
 foreach net $nets {
     set straps 0
     foreach row $rows {
         incr straps [llength [lsearch -all -exact [concat [dict get $row top] [dict get $row bottom]] $net]]
     }
     if {$straps > 1 || $net in $always} {
-        incr spines
+        incr spine_count
     }
 }
 set side [expr {[leyden::rule_grid m3.4] - [leyden::rule_grid via2.4]}]
@@ -104,7 +104,7 @@ set pitch [expr {[leyden::contact_size via2] + 2 * $side + [leyden::rule_grid m3
 set strap_over [expr {[leyden::rule_grid via2.4a] - [leyden::rule_grid via2.4]}]
 set width [lindex [leyden::probe_rows [lreverse $rows] 0 0 [leyden::rule_grid m1.2]] 1]
 set space [leyden::rule_grid m3.2]
-set clear [expr {max([leyden::steps 0.1] - $spines * $pitch + $side - $strap_over, [leyden::steps 0.2] - $width - $space)}]
+set clear [expr {max([leyden::steps 0.1] - $spine_count * $pitch + $side - $strap_over, [leyden::steps 0.2] - $width - $space)}]
 set drawn [leyden::draw_rows $rows {0 0} $nets $always m3 $clear]
 set placed [dict get $drawn rows]
 
@@ -121,8 +121,9 @@ foreach kind {n p} group [list [lrange $placed 0 [expr {$count - 1}]] [lrange $p
 
 # Preamplifier loads: one chain of 2 rs segments over the pfet ring,
 # heads down, from pa (pin A) to pb (pin B), tapped to vdd at the joint
-# in its middle, which lies at the bottom since rs is even. The joint's
-# head is the second segment's, level with pin A.
+# in its middle, which lies at the bottom since rs is even. The tap lands
+# on the head of segment rs + 1, level with pin A, which the joint joins
+# to that of segment rs.
 if {$size(rs) % 2} {
     error "comparator: rs must be even, so that the loads' joint is at the bottom, not $size(rs)"
 }
@@ -214,7 +215,7 @@ set labels [list \
     inn  [dict get $pair pins GB] \
     phi1 [first_strap phi1] \
     ibn  [first_strap ibn] \
-    out  [first_strap qb] \
+    out  [first_strap out] \
 ]
 foreach {name box} $labels {
     leyden::label_pin $name m2 $box

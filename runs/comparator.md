@@ -21,7 +21,7 @@ The first layout had the keeping inverters of a ratioed set-reset latch in place
 
 ## Layout
 
-The cell is one stack of finger rows drawn by the row code, with the pfet rows in an n-tap ring under the loads and the nfet rows in a p-tap ring over the input pair. Each row holds the devices that share its two gate nets. The spines that join the rows stand over the right of the rows, inside the rings, in an order in which each net of a pair has its partner at the mirror place (pa and pb in the middle, then x and y, oa and ob, q and out, m1 and m2). The straps are chosen so that each net of a pair has the same kind of neighbour as its partner, the second cross-coupled nfet row is the first turned over so that x and y face each other, and vdd and vss straps keep the clocks and the tail node s, which move as the latch fires, as far from oa as from ob.
+The cell is one stack of finger rows drawn by the row code, with the pfet rows in an n-tap ring under the loads and the nfet rows in a p-tap ring over the input pair. Each row holds the devices that share its two gate nets. The spines that join the rows stand over the right of the rows, inside the rings, in an order in which each net of a pair has its partner at the mirror place (pa and pb in the middle, then x and y, oa and ob, q and out, ma and mb). The straps are chosen so that each net of a pair has the same kind of neighbour as its partner, the second cross-coupled nfet row is the first turned over so that x and y face each other, and vdd and vss straps keep the clocks and the tail node s, which move as the latch fires, as far from oa as from ob.
 
 Before the straps were balanced, the extracted cell had an offset of -1.6 mV at tt and -3.2 mV at ff with no mismatch, mostly from 1.65 fF of oa against 0.35 fF of ob to clkb and 0.18 fF against 1.39 fF to phi1. After it the offset without mismatch is within 0.03 mV of zero at every point below.
 
