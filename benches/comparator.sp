@@ -13,10 +13,10 @@
 * 25 uV, so it finds an offset within 51.175 mV either way to 25 uV. After
 * the search the input is set 10 mV either side of the offset found, in
 * the order below, up, down, so that the output toggles in both
-* directions; a decision that does not toggle runs a measure that must
-* fail, which voids the run, and prints no delay. The kickback is the largest
-* change of the floating differential input within 20 ns after phi1
-* falls, against its value 1 ns before.
+* directions. A decision that does not toggle runs a measure that must
+* fail, which voids the run, and prints no delay. The kickback is the
+* largest change of the floating differential input within 20 ns after
+* phi1 falls, against its value 1 ns before.
 .param period = 312.5n
 .param phase = 146.25n
 .param edge = 0.5n
