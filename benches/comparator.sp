@@ -79,9 +79,10 @@ Bchargen 0 inn I = {gsw} * v(sample) * ({vcmi} - (v(servo) + v(test)) / 2 - v(in
 * Breakpoints through phi1's falling edge and the decision, so that the
 * time step stays short where the latch regenerates and long elsewhere.
 * With the trapezoidal rule and 0.2 ns steps throughout, the search ended
-* up to 7 mV off on the schematic netlist, because the regeneration fell
-* between two steps; Gear's method with these breakpoints agreed within
-* 0.15 mV and 3 % of delay with a run of 20 ps steps at tt, ss and ff.
+* up to 7 mV off on an early netlist of the comparator, because the
+* regeneration fell between two steps; Gear's method with these
+* breakpoints agreed within 0.15 mV and 3 % of delay with a run of 20 ps
+* steps at tt, ss and ff.
 Vsteps steps 0 pwl(0 0 {phase - 0.25n} 0 {phase} 0 {phase + 0.1n} 0 {phase + 0.2n} 0 {phase + 0.3n} 0
 + {phase + 0.4n} 0 {phase + 0.5n} 0 {phase + 0.6n} 0 {phase + 0.7n} 0 {phase + 0.8n} 0 {phase + 0.9n} 0
 + {phase + 1n} 0 {phase + 1.2n} 0 {phase + 1.4n} 0 {phase + 1.6n} 0 {phase + 1.8n} 0 {phase + 2n} 0

@@ -94,4 +94,4 @@ The 40 samples above spread by 2.11 mV, 0.95 times the hand figure. The cross-co
 
 `signoff sim signoff/integrator.toml comparator --corner tt` took 159 s on 2 cores for its 41 runs, about 7.8 s a run. In `signoff run signoff/integrator.toml` the bench adds 43 runs (3 corners and 40 samples at tt), about 2.8 min on 2 cores, to a CI run that already exceeds its budget (`part:ota:ci_time`).
 
-The bench uses Gear's method with breakpoints through each falling edge of phi1 and a largest step of 1 ns. With the trapezoidal rule and 0.2 ns steps throughout, the search on the first schematic netlist ended 7.2 mV from zero at tt, because the regeneration fell between two steps. With the deck as committed, the first schematic netlist read offsets within 0.15 mV and delays within 3 % of a run with 20 ps steps at tt, ss and ff.
+The bench uses Gear's method with breakpoints through each falling edge of phi1 and a largest step of 1 ns. With the trapezoidal rule and 0.2 ns steps throughout, the search on an early netlist of the comparator, written by hand before the schematic, ended 7.2 mV from zero at tt, because the regeneration fell between two steps. With the deck's settings, the same netlist read offsets within 0.15 mV and delays within 3 % of a run with 20 ps steps at tt, ss and ff.
