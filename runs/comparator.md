@@ -15,7 +15,7 @@ The comparator is the decision of the overload estimator, the cell `comparator`.
 
 While phi1 is high, clkb is low, so the latch's tail is off and its reset pfets hold oa, ob, x and y at vdd. Both NAND inputs from the latch are then high, so the set-reset latch keeps the last decision. When phi1 falls, the latch regenerates from the preamplifier's output, and the side whose input device carries more current pulls its output low. ob falls when inp is above inn, which sets out high. The outputs of the latch stay where they fell until phi1 rises again.
 
-The loads are of the bias's own resistor material. The pair runs near weak inversion, so its gm follows the bias current, which follows T over R (Bias figures, Hand comparisons), and the preamplifier's gain gm R and the drop I R across each load change little over the corners. The drop is about 0.3 V, so the latch's input devices see about 1.5 V on their gates at every point. An earlier design had pfet loads (diodes with cross-coupled devices), whose drop left the preamplifier's outputs near 0.5 V at ss, -40 C and 1.62 V. There the latch decided only 137 ns after phi1 fell (schematic netlist, own run of the comparator bench), and on the extracted layout it made no decision at all (ss_cold) and took 6.3 ns at tt_cold.
+The loads are of the bias's own resistor material. The pair runs near weak inversion, so its gm follows the bias current, which follows T over R (Bias figures, Hand comparisons), and the preamplifier's gain gm R and the drop I R across each load change little over the corners. The drop is about 0.3 V, so the latch's input devices see about 1.5 V on their gates at every point. An earlier design had pfet loads (diodes with cross-coupled devices), whose drop left the preamplifier's outputs near 0.5 V at ss, -40 C and 1.62 V. There the latch decided only 137 ns after phi1 fell (an own run of the comparator bench on the schematic netlist, with the kit's ss section of its combined library), and on the extracted layout it made no decision at all (ss_cold) and took 6.3 ns at tt_cold.
 
 The first layout had the keeping inverters of a ratioed set-reset latch in place of the NAND gates. Their pull-down had to lose against the pull-up at ff and win quickly at ss, and a length of 0.3 um that took 2.98 ns at ss took 4.72 ns at ff, so the ratioed latch was replaced.
 
