@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 LIBRARY_CELLS := mos_n1 mos_p1 mos_n4 mos_p4 mos_p58 mim_csf mim_ab pair_1row pair_2row pair_long pair_npc mirror_4to3 mirror_3to1 nmirror_4to1 nmirror_2to1 tg_1x tg_2x boot_1x boot_2x res_10k res_100k
 GATELESS_CELLS := mim_csf mim_ab res_10k res_100k
-INTEGRATOR_CELLS := bias ota estimator
+INTEGRATOR_CELLS := bias ota comparator estimator
 CELLS := $(LIBRARY_CELLS) $(INTEGRATOR_CELLS)
 CONFIGS := signoff/library.toml signoff/integrator.toml
 LEYDEN := $(wildcard layout/leyden/*.tcl)
@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings estimator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings comparator-crossings estimator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -122,10 +122,13 @@ ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice bui
 		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
 	done
 
+# Outside CI: the comparator's bench at the corners and crossings, no samples
+comparator-crossings: build/gds/bias.gds build/gds/comparator.gds build/netlist/bias.spice build/netlist/comparator.spice
+	@signoff sim signoff/comparator_crossings.toml comparator --samples 0
+
+# Outside CI: estimator_dc at the corners and crossings, no samples
 estimator-crossings: $(foreach cell,bias comparator estimator,build/gds/$(cell).gds build/netlist/$(cell).spice)
-	@for bench in comparator estimator_dc; do \
-		signoff sim signoff/estimator_crossings.toml $$bench --samples 0 || exit 1; \
-	done
+	@signoff sim signoff/estimator_crossings.toml estimator_dc --samples 0
 
 # Outside CI: the bias with the kit's resistor model at the crossings
 bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
@@ -182,6 +185,15 @@ hand-ota: build/netlist/bias.spice build/netlist/ota.spice
 		echo '.include ota.spice'; echo '.param vdd=1.8'; tail -n +2 benches/ota_dc.sp; } > build/hand/ota_dc.sp
 	@cd build/hand && ngspice -b ota_dc.sp > ota_dc.log 2>&1; status=$$?; \
 		grep -E '^gain_centre_db = [-0-9]' ota_dc.log || { echo 'hand-ota: ota_dc printed no gain_centre_db'; exit 1; }; exit $$status
+
+# The comparator's offset spread from Pelgrom's law, from the operating
+# point of its schematic netlist at tt with the bias feeding its tail; the
+# loads' size comes from the sizing file
+hand-comparator: build/netlist/bias.spice build/netlist/comparator.spice
+	@mkdir -p build/hand
+	@echo 'source sizing/integrator.tcl; puts ".param load_w = $$comparator(rw) load_l = [expr {$$comparator(rl) * $$comparator(rs)}]"' \
+		| tclsh > build/hand/comparator_load.spice
+	@$(MAKE) --no-print-directory hand-run DECK=comparator_offset CELL="bias comparator"
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise

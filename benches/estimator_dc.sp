@@ -60,7 +60,17 @@ Xest vdd 0 yp yn xp xn vcm vrefn vcmi phi1d phi2 phi2d op on up un estimator
 Xover vdd 0 op on phi1 pcmp1 over comparator
 Xunder vdd 0 up un phi1 pcmp2 under comparator
 
-.tran 0.2n {tread}
+* Breakpoints through phi1's last falling edge, so that the time step
+* stays short where the latches regenerate and long elsewhere. A step
+* that jumps the regeneration moves the trip point by millivolts.
+Vsteps steps 0 pwl(0 0 {t1e - 0.25n} 0 {t1e} 0 {t1e + 0.1n} 0 {t1e + 0.2n} 0 {t1e + 0.3n} 0
++ {t1e + 0.4n} 0 {t1e + 0.5n} 0 {t1e + 0.6n} 0 {t1e + 0.7n} 0 {t1e + 0.8n} 0 {t1e + 0.9n} 0
++ {t1e + 1n} 0 {t1e + 1.2n} 0 {t1e + 1.4n} 0 {t1e + 1.6n} 0 {t1e + 1.8n} 0 {t1e + 2n} 0
++ {t1e + 2.5n} 0 {t1e + 3n} 0)
+Rsteps steps 0 1k
+
+.options method=gear
+.tran 0.05n {tread} 0 5n
 
 .control
 set num_threads=1
@@ -101,7 +111,7 @@ while search lt 8
     alter @vyn[pwl] = [ 0 $&ynl $&t2 $&ynl $&t2e $&ynt ]
     alter @vxp[pwl] = [ 0 $&xpl $&t2 $&xpl $&t2e $&xpt ]
     alter @vxn[pwl] = [ 0 $&xnl $&t2 $&xnl $&t2e $&xnt ]
-    tran 2n $&tread
+    tran 0.05n $&tread 0 5n
     set simulation = $curplot
     meas tran over_v find v(over) at=$&tread
     meas tran under_v find v(under) at=$&tread
