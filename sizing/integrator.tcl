@@ -85,6 +85,7 @@ array set estimator {
     swp   2.0
     rwn   0.42
     rwp   0.84
+}
 
 # OLE comparator: a preamplifier, a clocked regenerative latch and a
 # set-reset latch of NAND gates. The preamplifier's pair is nfin fingers
