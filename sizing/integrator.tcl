@@ -81,8 +81,8 @@ array set ota {
 # passes at every corner.
 array set estimator {
     cunit 3.4
-    swn   1.0
-    swp   2.0
+    swn   2.0
+    swp   4.0
     rwn   0.42
     rwp   0.84
 }
