@@ -1,10 +1,13 @@
 * Overload estimator thresholds, each found by bisection
 
 * Each trial is one transient. It starts 5 ns before phi1 falls, with the
-* bottom plates at the previous levels, and runs a whole phase 2, in which
-* the top plates reset, and a phase 1 at the trial's levels, at whose end
-* both comparators decide. The previous levels lie at the far side of the
-* range, so the phase-2 switches settle from their largest step. Each
+* bottom plates at the previous levels and the comparators about to make
+* the previous decision, and runs a whole phase 2, in which the top plates
+* reset, and a phase 1 at the trial's levels, at whose end both
+* comparators decide. The previous levels lie at the far side of the range
+* in half of the searches and beyond the threshold on the trial's side in
+* the other half, so the phase-2 switches settle from their largest step
+* either way and each comparator starts from either decision. Each
 * threshold is searched in four splits of y + x, and every trial is
 * written to trials.txt for the post script.
 .param phase = 146.25n
@@ -29,6 +32,21 @@
 .csparam vcm = {vcm}
 .csparam t2 = {t2r}
 .csparam t2e = {t2r + edge}
+.csparam vcmi = {vcmi}
+
+* Comparator inputs at the first decision, as the previous levels leave
+* them, held by switches outside the cells for the first 2 ns; the
+* control block sets each level
+Vhold hold 0 pwl(0 1 2n 1 2.5n 0)
+Vopi opi 0 {vcmi}
+Voni oni 0 {vcmi}
+Vupi upi 0 {vcmi}
+Vuni uni 0 {vcmi}
+Sop op opi hold 0 preset
+Son on oni hold 0 preset
+Sup up upi hold 0 preset
+Sun un uni hold 0 preset
+.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * Supplies, references and clocks
 Vdd vdd 0 {vdd}
@@ -79,12 +97,14 @@ shell rm -f trials.txt
 * Searches by number: thresholds +Vref (0 to 3) and -Vref (4 to 7), each
 * with y = yfix + yfrac s for the searched sum s and x = s - y: y alone,
 * x alone, both of the sum's sign, and y at the far side of the range
-* with x beyond the threshold. The loop's state lives in the const plot,
-* which every simulation's plot can read.
+* with x beyond the threshold. side is 1 for previous levels at the far
+* side and -1 for previous levels on the trial's side. The loop's state
+* lives in the const plot, which every simulation's plot can read.
 setplot const
 compose targets values 0.5 0.5 0.5 0.5 (-0.5) (-0.5) (-0.5) (-0.5)
 compose yfix values 0 0 0 (-0.5) 0 0 0 0.5
 compose yfrac values 1 0 0.5 0 1 0 0.5 0
+compose side values 1 (-1) 1 (-1) 1 (-1) 1 (-1)
 let window = 0.1
 let halvings = 6
 let search = 0
@@ -92,8 +112,19 @@ while search lt 8
   let target = targets[search]
   let lo = target - window
   let hi = target + window
-  let yprev = -target
-  let xprev = -1.8 * target
+  let yprev = -target * side[search]
+  let xprev = -1.8 * target * side[search]
+  let sprev = yprev + xprev
+  let dover = 0.05 * ((sprev gt 0.5) - (sprev le 0.5))
+  let dunder = 0.05 * ((sprev lt (-0.5)) - (sprev ge (-0.5)))
+  let opi = vcmi + dover / 2
+  let oni = vcmi - dover / 2
+  let upi = vcmi + dunder / 2
+  let uni = vcmi - dunder / 2
+  alter @vopi[dc] = $&opi
+  alter @voni[dc] = $&oni
+  alter @vupi[dc] = $&upi
+  alter @vuni[dc] = $&uni
   let ypl = vocm + yprev / 2
   let ynl = vocm - yprev / 2
   let xpl = vcm + xprev / 2
