@@ -87,7 +87,11 @@ Vsteps steps 0 pwl(0 0 {t1e - 0.25n} 0 {t1e} 0 {t1e + 0.1n} 0 {t1e + 0.2n} 0 {t1
 + {t1e + 2.5n} 0 {t1e + 3n} 0)
 Rsteps steps 0 1k
 
-.options method=gear
+* Skip the operating point's first Newton pass: from all nodes at zero it
+* drove the body expression of a comparator's res_xhigh_po load out of
+* range on one mismatch sample, an error that voids the run, where gmin
+* stepping finds the point at once.
+.options method=gear noopiter
 .tran 0.05n {tread} 0 5n
 
 .control
