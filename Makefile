@@ -20,7 +20,7 @@ LEYDEN := $(wildcard layout/leyden/*.tcl)
 $(foreach cell,$(LIBRARY_CELLS),$(eval SIZING_$(cell) := sizing/library.tcl))
 $(foreach cell,$(INTEGRATOR_CELLS),$(eval SIZING_$(cell) := sizing/integrator.tcl))
 
-.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings comparator-crossings estimator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-stress hand-run resistor-temp
+.PHONY: all test layouts netlists unit check-rings check-stress bias-temperature bias-crossings ota-stacks ota-crossings comparator-crossings estimator-crossings signoff clean time-ngspice hand-mirror hand-switch hand-nmirror hand-bias hand-ota hand-comparator hand-estimator hand-stress hand-run resistor-temp
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -194,6 +194,18 @@ hand-comparator: build/netlist/bias.spice build/netlist/comparator.spice
 	@echo 'source sizing/integrator.tcl; puts ".param load_w = $$comparator(rw) load_l = [expr {$$comparator(rl) * $$comparator(rs)}]"' \
 		| tclsh > build/hand/comparator_load.spice
 	@$(MAKE) --no-print-directory hand-run DECK=comparator_offset CELL="bias comparator"
+
+# Estimator trip points at tt from the extracted network's capacitors and
+# the comparator's offset, beside those that estimator_dc finds
+hand-estimator: $(foreach cell,bias comparator estimator,build/gds/$(cell).gds build/netlist/$(cell).spice)
+	@mkdir -p build/hand
+	@signoff extract signoff/integrator.toml estimator
+	@signoff sim signoff/integrator.toml comparator --corner tt --samples 0 > build/hand/comparator_tt.log
+	@signoff sim signoff/integrator.toml estimator_dc --corner tt --samples 0 > build/hand/estimator_tt.log
+	@offset=$$(sed -n 's/.*[ ,]offset_mv=\([-0-9.eE+]*\).*/\1/p' build/hand/comparator_tt.log); \
+		area=$$(echo 'source sizing/integrator.tcl; puts [expr {$$comparator(win) * $$comparator(lin) * $$comparator(nfin)}]' | tclsh); \
+		test -n "$$offset" || { echo 'hand-estimator: the comparator bench printed no offset_mv'; exit 1; }; \
+		$(PYTHON) benches/hand/estimator_threshold.py build/extracted/estimator.spice $$area $$offset build/hand/estimator_tt.log
 
 # The kit's spinit goes in as .spiceinit, as it asks and as signoff runs:
 # without its hsa mode ngspice models a device of several fingers otherwise

@@ -3,7 +3,7 @@ Design review
 
 Before any design work, the plan was reviewed by three reviewers (Design review of the plan). The table below takes each of their findings R1 to R15 to the fix that the project adopted and to the test or run that covers it. A row is filled in when the part it depends on is built. Until then its last column names the missing part and the test that the plan requires, so you can see at a glance which findings are still open. Count a finding as covered only when that column names a test or run that exists in the repository.
 
-At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias`` and ``ota`` cells judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc``, ``bias_dc``, ``ota_dc`` and ``ota_step`` benches, the OTA's ``ota_cascode_half_length`` fault, and the timing records in ``runs/``. R7, R11 and R15 are covered by tests or runs that exist, and R1, R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N2, N3 and N5 are covered and N1 in part. Every other row waits for its part.
+At present the repository holds the ``leyden`` generator package with the ``mos``, ``guard_ring``, ``mim_array``, ``nmos_pair``, ``pmos_mirror``, ``nmos_mirror``, ``switch_tg``, ``switch_boot`` and ``resistor`` generators and the composition helpers, their sample cells signed off with ``signoff run signoff/library.toml``, the block's ``bias``, ``ota``, ``comparator`` and ``estimator`` cells judged by ``signoff/integrator.toml``, the ring-closure check ``checks/ring_closure.py``, the device-stress check ``checks/device_stress.py`` with its reference inverter, the ``guard_ring_deleted`` and ``cf_short_unit`` faults, the ``mim_ratio``, ``pair_dc``, ``mirror_dc``, ``switch_ron``, ``switch_track``, ``resistor_dc``, ``bias_dc``, ``ota_dc``, ``ota_step``, ``comparator`` and ``estimator_dc`` benches, the OTA's ``ota_cascode_half_length`` fault, and the timing records in ``runs/``. R7, R11 and R15 are covered by tests or runs that exist, and R1, R3, R8, R10, R12 and R14 only in part. Of the review of the next blocks, N2, N3 and N5 are covered and N1 in part. Of the second review, case 1 is covered in part and case 2 is covered. Every other row waits for its part.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -28,7 +28,7 @@ At present the repository holds the ``leyden`` generator package with the ``mos`
      - Transmission gates that pass a level near mid-rail reach hundreds of kOhm at ss, -40 C and 1.62 V, and miss the 0.1 % settling there.
      - serious, checked
      - No switch that must settle within one phase passes a level between about 0.7 V and 1.1 V. The input and zero-decision switches are bootstrapped, and the Cs OTA-plate switches are pfets at vcmi (1.2 V).
-     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 4.3 ns and 0.8 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (Switch figures, On-resistance over 0.3 V to 1.5 V). Not built yet: the integrator's shortest bench at the same crossing.
+     - The bench ``switch_ron`` of ``signoff/library.toml`` measures the on-resistance against the passed level from 0.3 V to 1.5 V at every corner and at ss, -40 C, 1.62 V. There the transmission gates exceed 7 R x 300 fF = 140 ns from 0.75 V to 1.0 V (``tg_1x``) and 0.85 V to 0.95 V (``tg_2x``), and the bootstrapped switches stay at 4.3 ns and 0.8 ns, with the binding rows ``boot_1x_settle_cold`` and ``boot_2x_settle_cold`` (Switch figures, On-resistance over 0.3 V to 1.5 V). The estimator's bottom-plate gates pass vcm and the signals near mid-rail. ``estimator_dc`` starts half of its searches with the plates at the far side of the range, and at ss, -40 C, 1.62 V (``make estimator-crossings``) gates of 1.0 um and 2.0 um left them unsettled by enough to move both thresholds by about 31 mV with the previous levels, so the gates were made 2.0 um and 4.0 um (Estimator figures, Changes tried). The reset gates pass vcmi (1.2 V) through their pfet at every crossing. Not built yet: the integrator's shortest bench at the same crossing.
    * - R4
      - A calibration impulse of 2Vref is cancelled by the first OLE, and one of Vref puts its lines where decimation removes them, so P_Q no longer depends on the coefficients.
      - serious, checked
@@ -133,7 +133,7 @@ Before the bias, the OTA, the comparator and the estimator were designed, the pl
 Second review
 -------------
 
-A second review of the plan (issue 7) raised three more cases. None of the parts they concern is built yet, so each case was checked with the shortest run available. The first case was checked by hand, the second with the script ``benches/review/gain_drop_levels.py`` and the third with the ideal-element deck ``benches/review/reference_sign.sp``. The commands and their output are in Second review of the plan (issue 7). All three cases held, and the table gives the fix for each.
+A second review of the plan (issue 7) raised three more cases. None of the parts they concern was built then, so each case was checked with the shortest run available. The first case was checked by hand, the second with the script ``benches/review/gain_drop_levels.py`` and the third with the ideal-element deck ``benches/review/reference_sign.sp``. The commands and their output are in Second review of the plan (issue 7). All three cases held, and the table gives the fix for each.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -146,11 +146,11 @@ A second review of the plan (issue 7) raised three more cases. None of the parts
    * - 1
      - No row limits the OLE threshold error. An over threshold of 0.62 V lets y + x = 0.6 V pass undetected, outside the 0.55 V range that the OTA is designed for. A threshold of 0.40 V makes the designated up step fire and move the output by only -0.1 V, and the wrong decision is printed without a limit.
      - A bench measures both OLE thresholds at every corner, crossing and mismatch sample and fails when either is more than 50 mV from its nominal value. ``integrator_tran`` fails when a designated period makes another decision than the one intended (none for both designated steps).
-     - Not built yet: the OLE, its threshold bench and ``integrator_tran``.
+     - In part. ``estimator_dc`` finds both thresholds of the extracted estimator with both comparators in four splits of y and x, starting from either previous decision, and the rows ``estimator_threshold_error`` (tt, ss and ff) and ``estimator_threshold_error_samples`` (40 samples at tt) fail above 50 mV. ``make estimator-crossings`` runs it at the crossings, and ``make hand-estimator`` compares its trip points at tt with those from the extracted capacitors (Estimator figures). Not built yet: ``integrator_tran`` and its check of the designated decisions, which stays listed under ``part:integrator``.
    * - 2
      - The 11 levels of ``ota_dc`` take the edge gain between 0.4 V and 0.5 V, so a gain that falls with the square of the output reports about 1.92 % for a true 2.4 % drop and passes the 2 % row (``gain_drop_levels.py`` run in Second review of the plan (issue 7), Case 2).
      - ``ota_dc`` adds levels 10 mV either side of -0.5 V, 0 V and +0.5 V and takes the edge and centre gains from those close pairs.
-     - ``benches/ota_dc.sp`` takes the drop from those pairs. Not built yet: the OTA.
+     - ``benches/ota_dc.sp`` takes the drop from those pairs, on the extracted OTA at every corner and on 40 samples in ``signoff run signoff/integrator.toml`` (OTA figures).
    * - 3
      - The crossed reference connection for 'over' adds 2Vref instead of subtracting it. With x = 0.3 V the output moved by +1.3 V where the plan's equation needs -0.7 V (``reference_sign.sp`` run in Second review of the plan (issue 7), Case 3), and renaming the outputs cannot repair it.
      - For 'over' the inp plate goes to vrefp and the inn plate to vrefn (straight), for 'under' the connection is crossed, and for no decision both plates go to vcm.

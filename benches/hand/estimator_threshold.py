@@ -8,11 +8,15 @@ capacitance. Only the bottom plates move between those two moments (y and
 x step before the reset ends), so the trip point of each split is the sum
 y + x at which the two nodes of a comparator differ by its offset.
 
-Usage: estimator_threshold.py EXTRACTED_NETLIST CIN_FF OVER_OFFSET_MV UNDER_OFFSET_MV
+Usage: estimator_threshold.py NETLIST INPUT_AREA_UM2 OFFSET_MV [BENCH_LOG]
 """
 
 import re
 import sys
+
+# Gate capacitance of the comparator's input device in saturation, 2/3 of
+# Cox W L, with Cox from the oxide of nfet_01v8 (4.148 nm)
+COX_FF_PER_UM2 = 8.32
 
 # cap_mim_m3_1: about 2 fF/um2 over the drawn side grown by 0.15 um (the
 # kit's model, as in MIM array figures, Hand comparison)
@@ -100,21 +104,46 @@ def trip(caps, cin, positive, negative, target, fixed, fraction, offset):
     return (offset - low) / (high - low)
 
 
+def bench_trips(path):
+    """Trip points that a signoff sim of estimator_dc printed, in mV."""
+    trips = {}
+    with open(path) as handle:
+        for line in handle:
+            for name, number in re.findall(r"trip_(\d)_mv=([-0-9.eE+]+)", line):
+                trips[int(name)] = float(number)
+    if len(trips) != 2 * len(SPLITS):
+        raise ValueError(f"{path} holds {len(trips)} trip points, not {2 * len(SPLITS)}")
+    return trips
+
+
 def main():
-    if len(sys.argv) != 5:
+    if len(sys.argv) not in (4, 5):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    path, cin, over_offset, under_offset = sys.argv[1], float(sys.argv[2]) * 1e-15, float(sys.argv[3]) / 1000, float(sys.argv[4]) / 1000
-    with open(path) as handle:
-        caps = capacitors(handle)
+    path = sys.argv[1]
+    cin = 2 / 3 * COX_FF_PER_UM2 * float(sys.argv[2]) * 1e-15
+    offset = float(sys.argv[3]) / 1000
+    try:
+        with open(path) as handle:
+            caps = capacitors(handle)
+        trips = bench_trips(sys.argv[4]) if len(sys.argv) == 5 else None
+    except (OSError, ValueError, KeyError) as error:
+        print(f"estimator_threshold: {error}", file=sys.stderr)
+        return 1
+    print(f"comparator input: {cin * 1e15:.1f} fF, offset {offset * 1000:.3f} mV")
     for node in ("op", "on", "up", "un"):
         total, to_bottom = node_terms(caps, node, cin)
         named = " ".join(f"{b} {c * 1e15:.2f}" for b, c in to_bottom.items() if c > 1e-17)
         print(f"{node}: whole {total * 1e15:.2f} fF, to {named} (fF)")
-    for name, positive, negative, target, offset in (("over", "op", "on", 0.5, over_offset), ("under", "up", "un", -0.5, under_offset)):
+    search = 0
+    for name, positive, negative, target in (("over", "op", "on", 0.5), ("under", "up", "un", -0.5)):
         for split, fixed, fraction in SPLITS:
-            point = trip(caps, cin, positive, negative, target, fixed, fraction, offset)
-            print(f"hand_{name}_{split}_mv = {1000 * point:.2f}")
+            point = 1000 * trip(caps, cin, positive, negative, target, fixed, fraction, offset)
+            line = f"{name} {split}: hand {point:.2f} mV"
+            if trips is not None:
+                line += f", estimator_dc {trips[search]:.2f} mV, difference {trips[search] - point:.2f} mV"
+            print(line)
+            search += 1
     return 0
 
 

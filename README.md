@@ -47,12 +47,14 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `make time-ngspice` | times one small transient (`benches/timing/inverter_tran.sp`) on the kit's combined model library |
 | `make hand-bias` | the bias's reference current at tt from its schematic netlist against the constant-gm formula, with its own resistor read as `resistor_dc` reads the samples, and the operating point of MN1 and of the start-up |
 | `make hand-comparator` | the comparator's offset spread from Pelgrom's law and the operating point of its preamplifier, from its schematic netlist at tt |
+| `make hand-estimator` | the estimator's trip points at tt from the capacitors of its extracted netlist and the comparator's offset, beside the trip points that `estimator_dc` finds |
 | `make hand-ota` | the OTA's gain at 0 V at tt from the operating point of its schematic netlist (gm of the input device times the two cascode stacks in parallel), beside the gain that `ota_dc` reads near 0 V |
 | `make bias-temperature` | `signoff run signoff/bias_temperature.toml`, the bias's rows with its resistor's temperature coefficients kept (see Resistor temperature) |
 | `make bias-crossings` | `signoff run signoff/bias_crossings.toml`, the bias's rows with the kit's resistor model at the block's corners and at the crossings; not part of `make test` |
 | `make ota-stacks` | R(V) of the OTA's candidate output stacks and their gain drop, with ideal bias, at tt, ss and the hot crossing (`benches/study/ota_stacks.py`); not part of `make test` |
 | `make ota-crossings` | `ota_dc` and `ota_step` on the extracted bias and OTA at the block's corners and crossings, one run a point; not part of `make test` |
 | `make comparator-crossings` | `signoff sim signoff/comparator_crossings.toml comparator --samples 0`, the comparator bench on the extracted bias and comparator at the block's corners and crossings, one run a point; not part of `make test` |
+| `make estimator-crossings` | `signoff sim signoff/estimator_crossings.toml estimator_dc --samples 0`, the estimator's threshold bench on the extracted bias, comparators and estimator at the block's corners and crossings, one run a point; not part of `make test` |
 | `make resistor-temp` | the resistance of `res_100k` at -40 C, 27 C and 125 C from its schematic netlist, on the kit's model and on a copy of its body that keeps the model's temperature coefficients (see Resistor temperature) |
 
 ## Configurations
@@ -65,8 +67,9 @@ Everything generated goes to `build/`, which is never committed. You can build p
 | `signoff/bias_crossings.toml` | the same rows and points with the kit's res_xhigh_po, run outside CI |
 | `signoff/ota_crossings.toml` | `ota_dc` and `ota_step` at the same points, run outside CI by `make ota-crossings` |
 | `signoff/comparator_crossings.toml` | the comparator bench at the same points, run outside CI by `make comparator-crossings` |
+| `signoff/estimator_crossings.toml` | `estimator_dc` at the same points, run outside CI by `make estimator-crossings` |
 
-The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`, and the comparator's, from its bench `comparator`, in `signoff/comparator.rows.toml`.
+The bias's rows are in `signoff/bias.rows.toml` and its corners and crossings in `signoff/bias.corners.toml`, which these configurations include. The OTA's own rows, from its step bench `ota_step`, are in `signoff/ota.rows.toml`, the comparator's, from its bench `comparator`, in `signoff/comparator.rows.toml`, and the estimator's, from `estimator_dc`, in `signoff/estimator.rows.toml`.
 
 The bias's output branches and the copies of a core device that each one takes are the array `bias_branches` in `sizing/integrator.tcl`. The layout script packs its rows from that array, the schematic takes every multiplicity from it, and `bias_dc` reads the copies from `build/netlist/bias_branches.spice`, which the build writes from it. A branch named `p...` is sourced by a pfet and one named `n...` sunk by an nfet, and a branch of k copies carries k times the reference current. The bias's pins are in this order:
 
@@ -114,6 +117,8 @@ The overload estimator (`estimator`, sizes in the array `estimator` of `sizing/i
 | `op`, `on`, `up`, `un` | comparator inputs: over's inp and inn, under's inp and inn |
 
 The bottom-plate nets `xa`, `xb`, `yop`, `yon`, `yup` and `yun` are labelled in the layout and named in the schematic, so benches can probe them. The circuit, its figures and the runs that made them are in the report Estimator figures.
+
+`estimator_dc` runs the extracted estimator with two comparators, each fed by one of the bias's pcmp branches, and finds each threshold by bisection. Every trial is one transient of a phase 2 and a phase 1. It starts from previous levels at the far side of the range in half of the searches and on the trial's side in the other half, with each comparator's previous decision to match, and the deck writes each trial's levels and decisions to `trials.txt` in its run folder. The post script `benches/estimator_trips.py` reads that file, takes each trip point as the middle of its last bracket, and prints the worst error of each threshold (`over_error_mv`, `under_error_mv`) and of both (`threshold_error_mv`). It fails on a missing or garbled file, an output that is no logic level, decisions that are not monotonic, a trip point outside the searched window and a bracket wider than 4 mV.
 
 The files `signoff/*.limits.toml` are locked copies of the specification and are never edited. Every figure that is not met yet, and every part, view or fault that is not built yet, stands as a row in `signoff/pending`. No release is cut while that list holds a row.
 

@@ -1,6 +1,6 @@
 # Estimator figures
 
-The overload estimator is the cell `estimator`, drawn by `layout/cells/estimator.tcl` from the library's generators, with its schematic in `schematic/estimator.sch` and its sizes in the array `estimator` of `sizing/integrator.tcl`. The figures below come from runs on 2026-12-22 on branch h_est, on the layout of the commit "estimator: tg_1x-sized bottom-plate gates, reset dummies and a shield between the comparators' top nodes". Later edits of the layout script on that branch leave `build/mag/estimator.mag` unchanged apart from its timestamp. The comparators and the bench `estimator_dc` are not part of these runs, so every trip point here is that of the network alone, read at the comparator inputs.
+The overload estimator is the cell `estimator`, drawn by `layout/cells/estimator.tcl` from the library's generators, with its schematic in `schematic/estimator.sch` and its sizes in the array `estimator` of `sizing/integrator.tcl`. The estimator's bench `estimator_dc` runs it with both comparators (Comparator figures) and the bias, and its figures are in Threshold bench below. The sections before it describe the network alone. Their figures come from runs on 2026-12-22 on the layout with bottom-plate gates of 1.0 um and 2.0 um (commit "estimator: tg_1x-sized bottom-plate gates, reset dummies and a shield between the comparators' top nodes"), except where a section names the later layout with gates of 2.0 um and 4.0 um (commit "Estimator: bottom-plate gates of 2 um and 4 um, which settle from the far side of the range at ss, -40 C").
 
 ## Circuit
 
@@ -24,12 +24,12 @@ The bottom plates xa and xb are each shared by two units. A reset gate closed by
 | Part | Devices | Size |
 |---|---|---|
 | Capacitors | 8 single units of cap_mim_m3_1, each its own `mim_plain` block | 3.4 um by 3.4 um (`cunit`), about 26 fF |
-| phi1d bank | `switch_tg -count 6` | nfet 1.0 um, pfet 2.0 um, L 0.15 um (`swn`, `swp`) |
-| phi2d bank | `switch_tg -count 6` | nfet 1.0 um, pfet 2.0 um, L 0.15 um (`swn`, `swp`) |
+| phi1d bank | `switch_tg -count 6` | nfet 2.0 um, pfet 4.0 um, L 0.15 um (`swn`, `swp`) |
+| phi2d bank | `switch_tg -count 6` | nfet 2.0 um, pfet 4.0 um, L 0.15 um (`swn`, `swp`) |
 | phi2 reset bank | `switch_tg -count 7`, three of them dummies with both ends on vcmi | nfet 0.42 um, pfet 0.84 um, L 0.15 um (`rwn`, `rwp`) |
 | Bank inverters | one per bank, the generator's default | nfet 0.42 um, pfet 0.84 um |
 
-The bottom-plate gates pass levels near mid-rail (vcm, and y and x near 0.8 V and 0.9 V), where the smallest gates are slow at ss, -40 C and 1.62 V. With 0.42 um and 0.84 um gates the extracted network's trip point moved by up to 62.8 mV there (see Changes tried), so these gates take the sizes of `tg_1x`. The reset gates pass vcmi, which their pfet passes at every corner, so they stay at the smallest size.
+The bottom-plate gates pass levels near mid-rail (vcm, and y and x near 0.8 V and 0.9 V), where the smallest gates are slow at ss, -40 C and 1.62 V. With 0.42 um and 0.84 um gates the extracted network's trip point moved by up to 62.8 mV there, and with 1.0 um and 2.0 um gates the plates did not settle in phase 2 from the far side of the range (see Changes tried), so these gates are 2.0 um and 4.0 um. The reset gates pass vcmi, which their pfet passes at every corner, so they stay at the smallest size.
 
 The reset bank has seven gates, and the four comparator inputs take the second, third, fifth and sixth. The first gate stands next to the bank's inverter, whose CKB strap ends beside its Z strap, and the last one has no neighbour on its right, so each sees a different share of phi2b than the middle gates. The Z straps of neighbouring gates meet end to end, so the middle dummy keeps over's inputs from coupling to under's.
 
@@ -41,19 +41,19 @@ The row is mirrored about its middle, with over's inputs on the left (CYOP, CXOP
 
 | Figure | Value |
 |---|---|
-| Cell bounding box | 39.85 um by 45.26 um, 1,803.6 um2 |
+| Cell bounding box | 39.85 um by 51.26 um, 2,042.7 um2 (1,803.6 um2 with 1.0 um and 2.0 um gates) |
 | Capacitors, capm | 92.5 um2 (5.1 % of the cell) |
 | Capacitors, bottom plates | 108.3 um2 (6.0 %) |
 | Capacitor row, with its spacing | 37.46 um by 3.68 um, 137.9 um2 (7.6 %) |
-| Wiring capacitance (`estimator.wiring_fF`) | 262.2 fF |
+| Wiring capacitance (`estimator.wiring_fF`) | 292.4 fF (262.2 fF with 1.0 um and 2.0 um gates) |
 
 The plan allows 300 um2 for the estimator's capacitors, and the row takes 137.9 um2. The cell is much larger because of the three switch banks and the tracks. A region of about 14 um by 25 um right of the two lower banks is empty, because the capacitor row is wider than the banks.
 
-The area and the wiring figure come from `signoff run signoff/integrator.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction for the bias, the OTA and the estimator (SIGNOFF PARTIAL, since the other checks were left out). The ring-closure check on `build/gds/estimator.gds` passed with 132 gates in 6 rings.
+The area and the wiring figure come from `signoff run signoff/integrator.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction for the bias, the OTA, the comparator and the estimator with gates of 2.0 um and 4.0 um (SIGNOFF PARTIAL, since the other checks were left out). The ring-closure check on `build/gds/estimator.gds` passed with 132 gates in 6 rings on both layouts.
 
 ## Load in phase 1
 
-The load on each signal pin was read from the extracted netlist (`signoff extract signoff/integrator.toml estimator`) at tt, 27 C and 1.8 V, with phi1d held high and phi2 and phi2d low, 10 fF from each comparator input to ground, and every other pin at its DC level. One AC run a pin drove it with 1 V at 1 MHz, with the other three signal pins held, and the load is the imaginary part of the pin's current over 2 pi f. It includes the phi1d gate, the MIM units in series with their top plates, the bottom plates' wiring and junctions, and the pin's own track.
+These loads were measured on the layout with 1.0 um and 2.0 um gates and were not measured again. The larger gates add their junctions to each pin. The load on each signal pin was read from the extracted netlist (`signoff extract signoff/integrator.toml estimator`) at tt, 27 C and 1.8 V, with phi1d held high and phi2 and phi2d low, 10 fF from each comparator input to ground, and every other pin at its DC level. One AC run a pin drove it with 1 V at 1 MHz, with the other three signal pins held, and the load is the imaginary part of the pin's current over 2 pi f. It includes the phi1d gate, the MIM units in series with their top plates, the bottom plates' wiring and junctions, and the pin's own track.
 
 | Pin | Extracted netlist | Schematic netlist, these gates | Schematic netlist, 0.42 um and 0.84 um gates |
 |---|---|---|---|
@@ -109,6 +109,25 @@ Each row was extracted with `signoff extract` and run with the trip decks above.
 | 6. Row op, on, up, un mirrored about the middle, reset bank of seven with a middle dummy, the shield between on and up | 0.044 fF between on and up, none between the others | see Trip points | see Trip points |
 
 Every input that couples to one of the other comparator's inputs takes part of that input's swing, which its partner does not take, so both thresholds move. The same network on its schematic netlist at ss, -40 C and 1.62 V moved by up to 16.9 mV with 0.42 um and 0.84 um gates and by up to 2.3 mV with 1.0 um and 2.0 um gates on all three banks, which set the bottom-plate gates' size.
+
+## Threshold bench
+
+`estimator_dc` runs the extracted bias, estimator and two comparators. The over comparator takes op and on and the bias's pcmp1 branch, and the under comparator takes up and un and pcmp2. Ideal sources in the bench drive y, x, the references and the clocks.
+
+Each threshold is found by bisection over y + x in a window of 0.1 V either side of it, in six halvings, so the last bracket is 3.1 mV wide and the trip point is its middle. Each trial is one transient, which starts 5 ns before phi1 falls and runs a whole phase 2 and a phase 1 at the trial's levels. Both comparators decide when phi1 falls, and their outputs are read 10 ns later, when the block's over and under must be valid (architecture, The block). Four splits of y + x are searched for each threshold.
+
+| Search | y | x | Previous levels |
+|---|---|---|---|
+| y alone | s | 0 | far side (y = -0.5 V and x = -0.9 V for over) |
+| x alone | 0 | s | the trial's side (y = +0.5 V and x = +0.9 V for over) |
+| both of the sum's sign | s / 2 | s / 2 | far side |
+| both, y at the far side | -0.5 V for over, +0.5 V for under | s - y | the trial's side |
+
+Before each trial's phase 2, the bottom plates sit at the previous levels and each comparator makes the previous decision that those levels give (bench-only switches hold its inputs 50 mV apart until 2 ns into the run). A search with the previous levels at the far side starts each comparator from the decision that its threshold did not fire and makes the phase-2 gates settle over their largest step. A search with the previous levels on the trial's side starts it from the other decision. Both matter, because the network's settling and the comparators' previous decisions each move the trip points (see Changes tried).
+
+The post script `benches/estimator_trips.py` reads every trial from the run folder and prints each trip point (`trip_0_mv` to `trip_7_mv`, the over searches first), the worst error of each threshold and the worse of the two, `threshold_error_mv`, which the rows `estimator_threshold_error` (tt, ss and ff) and `estimator_threshold_error_samples` (40 mismatch samples at tt) hold to 50 mV. The script fails on a missing or garbled trial, an output that is no logic level, decisions that do not change monotonically with y + x, a trip point outside the window and a bracket wider than 4 mV. `tests/test_estimator_trips.py` covers each of these and checks that the worse threshold, and the worse search of one threshold, set the figure in either order.
+
+The bench runs with Gear's method, a time step of at most 5 ns, and breakpoints every 0.1 ns to 0.5 ns through the decision. On an earlier layout of the comparator at tt, the same deck with a step of at most 0.05 ns throughout (own ngspice run on the extracted netlists) read seven of the eight trip points the same and the eighth one bracket away (-492.19 mV against -495.31 mV).
 
 ## Not done
 

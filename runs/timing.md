@@ -66,3 +66,13 @@ Measured on 2026-12-22 on an 8-core AMD EPYC machine shared with other work, at 
 One `ota_dc` run is 40 clock periods (6 of warm-up and 2 at each of the 16 later levels) with reltol 1e-6 and vntol 1e-9, and about 90 % of its time goes to the transient. On the extracted netlists the 40 samples of `ota_dc` take about 40 x 54 s / 2 = 18 minutes on 2 cores, `ota_step` about 6 minutes more, and the fault's 40 samples of `ota_dc` another 18 minutes. That is far beyond the plan's 4 minutes for `ota_dc` and 14 minutes for all the faults (design review R10), and the CI run on 2 cores is timed below.
 
 signoff includes the kit's model files one by one, and ngspice reads them in about 0.5 s (an `op` of the `ota_dc` deck took 0.55 s and 0.60 s). The 9.6 s of model reading in One ngspice transient comes from the combined library `sky130.lib.spice`, which only the project's own `make` targets load.
+
+## The comparator and estimator benches
+
+Measured on 2026-12-22 on the 8-core AMD EPYC host shared with other work, at tt, on the integration branch of issue 13 at commit "estimator_dc: previous levels on either side, with the comparators' previous decisions to match".
+
+| Run | Command | Cores | Wall time |
+|---|---|---|---|
+| `estimator_dc`, one run alone, extracted | `taskset -c 1 ngspice -b run.sp` in a copy of signoff's run folder at tt | 1 | 66.4 s |
+
+One `estimator_dc` run is 48 transients of a phase 2 and a phase 1 each (six halvings of each of eight searches), with the bias, the estimator and two comparators extracted. About 6 s of it goes to reading the models, and each transient takes about 1.2 s, most of it in loading the devices. In `signoff run signoff/integrator.toml` the bench runs at tt, ss and ff and on 40 samples, about 43 x 66 s / 2 = 24 minutes on 2 cores. The comparator bench adds about 2.8 minutes (Comparator figures).
