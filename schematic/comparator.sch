@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l73 lab=clkb}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l74 lab=y}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l75 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MUA
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MVPA
 W="tcleval($comparator(wc))"
 L=0.15
 nf=1
@@ -230,11 +230,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l76 lab=vdd}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l77 lab=oa}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l78 lab=q}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MUB
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l201 lab=oa}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l202 lab=ia}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l203 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MVPB
 W="tcleval($comparator(wc))"
 L=0.15
 nf=1
@@ -242,82 +242,130 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 420 0 0 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l81 lab=ob}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l82 lab=out}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MKA
+C {devices/lab_pin.sym} 20 420 0 0 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l205 lab=ob}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l206 lab=ib}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l207 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=MVNA
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 420 0 0 {name=l208 lab=ia}
+C {devices/lab_pin.sym} 180 450 0 0 {name=l209 lab=oa}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MVNB
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 420 0 0 {name=l212 lab=ib}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l213 lab=ob}
+C {devices/lab_pin.sym} 420 480 0 0 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MQP1
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l217 lab=ib}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l218 lab=na}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l219 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MQP2
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l220 lab=na}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l221 lab=out}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l222 lab=q}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l223 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MOP1
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l225 lab=ia}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l226 lab=nb}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l227 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MOP2
+W="tcleval($comparator(wc))"
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l228 lab=nb}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l229 lab=q}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l230 lab=out}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l231 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MQN1
 W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 420 0 0 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} 180 450 0 0 {name=l85 lab=out}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l86 lab=q}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MKB
+C {devices/lab_pin.sym} 220 570 0 0 {name=l232 lab=q}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l233 lab=ib}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l235 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MQN2
 W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 420 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 380 450 0 0 {name=l89 lab=q}
-C {devices/lab_pin.sym} 420 480 0 0 {name=l90 lab=out}
-C {devices/lab_pin.sym} 420 450 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MGA
-W="tcleval($comparator(wc))"
+C {devices/lab_pin.sym} 420 570 0 0 {name=l236 lab=q}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l237 lab=out}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l239 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MON1
+W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 420 0 0 {name=l92 lab=q}
-C {devices/lab_pin.sym} 580 450 0 0 {name=l93 lab=oa}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l94 lab=ma}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MHA
-W="tcleval($comparator(wc))"
+C {devices/lab_pin.sym} 620 570 0 0 {name=l240 lab=out}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l241 lab=ia}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l243 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MON2
+W="tcleval($comparator(wx))"
 L=0.15
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 420 0 0 {name=l96 lab=ma}
-C {devices/lab_pin.sym} 780 450 0 0 {name=l97 lab=out}
-C {devices/lab_pin.sym} 820 480 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=MGB
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 420 0 0 {name=l100 lab=out}
-C {devices/lab_pin.sym} 980 450 0 0 {name=l101 lab=ob}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l102 lab=mb}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MHB
-W="tcleval($comparator(wc))"
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l104 lab=mb}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l105 lab=q}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l244 lab=out}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l245 lab=q}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l247 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 0 0 0 {name=RA
 L="tcleval([format %.3f [expr \{$comparator(rl) * $comparator(rs)\}]])"
 model="tcleval(res_xhigh_po_[string map \{. p\} [format %.2f $comparator(rw)]])"
@@ -337,5 +385,5 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l112 lab=pb}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l113 lab=vss}
 T {OLE comparator: a preamplifier with res_xhigh_po loads, a clocked regenerative latch
-reset while phi1 is high, and a set-reset latch of NAND gates whose output out is high
+reset while phi1 is high, equal inverters on its outputs, and a set-reset latch of NOR gates whose output out is high
 when inp was above inn as phi1 fell; sizes comparator(...) from sizing/integrator.tcl.} -400 -400 0 0 0.3 0.3 {}

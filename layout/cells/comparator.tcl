@@ -27,22 +27,23 @@ proc fingers {length args} {
     return $active
 }
 
-# Latch pfets, with the set-reset latch's pfets gated by oa and ob at
-# either end
-set cross_p [leyden::row_of pfet [steps wc] {q q vdd oa vdd ob vdd out out} \
-    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa q} {ob out vdd}]
+# Latch pfets, with the pfets of the inverters on oa and ob at either end
+set cross_p [leyden::row_of pfet [steps wc] {ia ia vdd oa vdd ob vdd ib ib} \
+    [fingers $lmin top oa bottom ob bottom ob top oa top oa bottom ob] {oa ia} {ob ib vdd}]
 
 # Reset pfets of oa, ob, x and y, and the clock inverter's pfet
 set reset_p [leyden::row_of pfet [steps wr] {x x vdd oa vdd clkb vdd ob vdd y y} \
     [fingers $lmin top clkb top clkb top clkb bottom phi1 bottom phi1 top clkb top clkb top clkb] {clkb vdd oa x} {phi1 vdd ob y}]
 
-# Set-reset latch of two NAND gates: q from oa and out, out from ob and q.
-# The pfets gated by oa and ob stand with the latch's pfets; each nfet
-# stack has its device gated by oa or ob on top.
-set nand_p [leyden::row_of pfet [steps wx] {q q vdd out out} [fingers $lmin top out bottom q] {out} {q vdd}]
-set nand_n [leyden::row_of nfet [steps wc] {ma ma vss mb mb} [fingers $lmin top out bottom q] {out ma} {q mb vss}]
-set nand_a [leyden::row_of nfet [steps wc] {q q ma ma} [fingers $lmin top oa] {oa q} {ma}]
-set nand_b [leyden::row_of nfet [steps wc] {out out mb mb} [fingers $lmin top ob] {ob out} {mb}]
+# Equal inverters from oa and ob to ia and ib, so that the set-reset
+# latch, whose input capacitance follows its state, loads oa and ob alike.
+# The set-reset latch is two NOR gates: q from ib and out, out from ia
+# and q, each pfet stack in a row of its own.
+set nor_pa [leyden::row_of pfet [steps wc] {vdd vdd na q q} [fingers $lmin top ib bottom out] {ib na} {out q vdd}]
+set nor_pb [leyden::row_of pfet [steps wc] {out out nb vdd vdd} [fingers $lmin top q bottom ia] {q nb} {ia out vdd}]
+set inverters [leyden::row_of nfet [steps wc] {ia ia vss ib ib} [fingers $lmin top oa bottom ob] {oa ia} {ob ib vss}]
+set nor_n [leyden::row_of nfet [steps wx] {q q vss out out} [fingers $lmin top out bottom q] {out} {q vss}]
+set nor_s [leyden::row_of nfet [steps wx] {q q vss out out} [fingers $lmin top ib bottom ia] {ib q} {ia out vss}]
 
 # Latch nfets: each side's cross-coupled device, the input devices and
 # the tail with the clock inverter's nfet. The straps are chosen so that
@@ -74,8 +75,8 @@ set active [lrepeat [expr {$size(ut) + 1}] top ibn [steps lt]]
 set tail [leyden::row_of nfet [steps wt] $columns $active {ibn tail} {vss}]
 
 # The pfet rows over the nfet rows, a ring gap between the groups
-set pfets [list $nand_p $cross_p $reset_p]
-set nfets [list $nand_a $nand_b $nand_n $cross_a $cross_b $inputs $tail_n $tail]
+set pfets [list $nor_pa $nor_pb $cross_p $reset_p]
+set nfets [list $inverters $nor_s $nor_n $cross_a $cross_b $inputs $tail_n $tail]
 set lowest_pfet [expr {[llength $pfets] - 1}]
 lset pfets $lowest_pfet [dict replace [lindex $pfets $lowest_pfet] space [leyden::ring_gap $ring]]
 set rows [concat $pfets $nfets]
@@ -87,7 +88,7 @@ set rows [concat $pfets $nfets]
 # row, so a negative clear moves them left until the straps it runs out
 # to them just pass the widest row, or until the first spine stands at
 # the rows' left edge
-set nets {tail clkb ma q oa x pa pb y ob out mb s phi1}
+set nets {tail clkb q ia oa x pa pb y ob ib out s phi1}
 set always {tail pa pb}
 set spine_count 0
 foreach net $nets {
