@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l229 lab=q}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l230 lab=out}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l231 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MQN1
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l233 lab=ib}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l235 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MQN2
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l237 lab=out}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l239 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MON1
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l241 lab=ia}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l243 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MON2
-W="tcleval($comparator(wx))"
+W="tcleval($comparator(wc))"
 L=0.15
 nf=1
 mult=1

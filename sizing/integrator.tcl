@@ -87,18 +87,18 @@ array set estimator {
     rwp   0.84
 }
 
-# OLE comparator: a preamplifier, a clocked regenerative latch and a
-# set-reset latch of NAND gates. The preamplifier's pair is nfin fingers
-# of win by lin per device; its tail is ut fingers of wt by lt, mirrored
-# from one such finger that the bias's pcmp1 branch feeds. Each side's
+# OLE comparator: a preamplifier, a clocked regenerative latch, an
+# inverter on each of its outputs and a set-reset latch of NOR gates. The
+# preamplifier's pair is nfin fingers of win by lin per device; its tail
+# is ut fingers of wt by lt, mirrored from one such finger that the
+# bias's pcmp1 branch feeds. Each side's
 # load is rs segments of rl by rw of res_xhigh_po, the bias's own
 # material, so that the gain gm R follows neither the resistor corner
 # nor the bias current. The latch's input devices are ni fingers of wi by
 # li each, its tail and the clock inverter's nfet one finger of wk each.
-# Its cross-coupled devices, the set-reset latch's nfets and its pfets
-# gated by the latch are fingers of wc, the latch's reset pfets and the
-# clock inverter's pfet fingers of wr, all at the least length. The
-# set-reset latch's other pfets are fingers of wx.
+# Its cross-coupled devices, the inverters and the set-reset latch are
+# fingers of wc, the latch's reset pfets and the clock inverter's pfet
+# fingers of wr, all at the least length.
 array set comparator {
     win   4.0
     lin   0.5
@@ -115,5 +115,4 @@ array set comparator {
     wk    2.0
     wc    1.0
     wr    0.84
-    wx    0.42
 }

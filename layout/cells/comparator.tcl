@@ -42,8 +42,8 @@ set reset_p [leyden::row_of pfet [steps wr] {x x vdd oa vdd clkb vdd ob vdd y y}
 set nor_pa [leyden::row_of pfet [steps wc] {vdd vdd na q q} [fingers $lmin top ib bottom out] {ib na} {out q vdd}]
 set nor_pb [leyden::row_of pfet [steps wc] {out out nb vdd vdd} [fingers $lmin top q bottom ia] {q nb} {ia out vdd}]
 set inverters [leyden::row_of nfet [steps wc] {ia ia vss ib ib} [fingers $lmin top oa bottom ob] {oa ia} {ob ib vss}]
-set nor_n [leyden::row_of nfet [steps wx] {q q vss out out} [fingers $lmin top out bottom q] {out} {q vss}]
-set nor_s [leyden::row_of nfet [steps wx] {q q vss out out} [fingers $lmin top ib bottom ia] {ib q} {ia out vss}]
+set nor_n [leyden::row_of nfet [steps wc] {q q vss out out} [fingers $lmin top out bottom q] {out} {q vss}]
+set nor_s [leyden::row_of nfet [steps wc] {q q vss out out} [fingers $lmin top ib bottom ia] {ib q} {ia out vss}]
 
 # Latch nfets: each side's cross-coupled device, the input devices and
 # the tail with the clock inverter's nfet. The straps are chosen so that
