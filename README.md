@@ -91,7 +91,7 @@ The OTA (`ota`, sizes in the array `ota` of `sizing/integrator.tcl`) takes its c
 
 The benches read its internal nets `dt` (the tail diode), `cmfb` (the sinks' gate) and `crpt`, `crpb`, `crnt`, `crnb` (the refresh capacitors' plates), so a redrawn OTA must keep those names.
 
-The comparator (`comparator`, sizes in the array `comparator` of `sizing/integrator.tcl`) is the overload estimator's decision. A preamplifier with res_xhigh_po loads drives a clocked regenerative latch, which is reset while phi1 is high and decides when phi1 falls, and a set-reset latch of NAND gates holds the decision until phi1 falls again. Its tail current is a multiple of the current that the bias's pcmp1 or pcmp2 branch feeds into `ibn`. Its pins are in this order:
+The comparator (`comparator`, sizes in the array `comparator` of `sizing/integrator.tcl`) is the overload estimator's decision. A preamplifier with res_xhigh_po loads drives a clocked regenerative latch, which is reset while phi1 is high and decides when phi1 falls. An equal inverter on each of the latch's outputs drives a set-reset latch of NOR gates, which holds the decision until phi1 falls again, so that the latch's load does not depend on the previous decision. Its tail current is a multiple of the current that the bias's pcmp1 or pcmp2 branch feeds into `ibn`. Its pins are in this order:
 
 | Pins | Meaning |
 |---|---|
