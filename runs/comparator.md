@@ -39,7 +39,16 @@ The bench now charges its inputs while phi1 is low, as the estimator does, and p
 
 `signoff sim signoff/integrator.toml estimator_dc --corner ff --samples 0` on the committed cells reads over trips of 495.31 mV after a 0 and 492.19 mV after a 1 (504.69 mV and 485.94 mV before) and under trips of -492.19 mV after either. The remaining 3.1 mV is one step of that bench's search.
 
-The inverters and the NOR gates cost 70.79 um2 (844.04 um2 against 773.25 um2) of area and 0.26 ns (ff) to 0.59 ns (ss_cold) of delay. Without mismatch the offset is now -0.03 mV to -0.88 mV over the corners and crossings (-0.48 mV at tt, -0.88 mV at ff), against 0.03 mV before. The extracted couplings of oa to ia (4.89 fF) and of ob to ib (4.18 fF) differ by 0.72 fF, and ia and ib move as oa and ob fall, so that part of the wiring now acts during the regeneration. Before, the same place held q and out, which stay still while the latch decides. Balancing those straps was not tried.
+The inverters and the NOR gates cost 70.79 um2 (844.04 um2 against 773.25 um2) of area and 0.26 ns (ff) to 0.59 ns (ss_cold) of delay. Without mismatch the offset is now -0.03 mV to -0.88 mV over the corners and crossings (-0.48 mV at tt, -0.88 mV at ff), against 0.03 mV before. The extracted couplings of oa to ia (4.89 fF) and of ob to ib (4.18 fF) differ by 0.72 fF, and ia and ib move as oa and ob fall, so that part of the wiring now acts during the regeneration. Before, the same place held q and out, which stay still while the latch decides. With both couplings set by hand to their mean in the extracted netlist, the bench read -0.175 mV at ff instead of -0.875 mV, so this coupling is most of the offset. Three layout changes were tried, each on top of the one before, with `signoff sim signoff/integrator.toml comparator --corner ff --samples 0`, and none was kept:
+
+| Change | oa to ia, ob to ib | offset_mv at ff |
+|---|---|---|
+| none (committed) | 4.89 fF, 4.18 fF | -0.875 |
+| the strap of ia in the second NOR pfet row moved from below the row to above it | 4.90 fF, 4.18 fF | -0.825 |
+| the inverters' nfet row with ob's fingers and straps on top | 4.79 fF, 4.12 fF | -0.775 |
+| the spines of ia and ib inside those of oa and ob | 4.77 fF, 4.12 fF | -3.175, with ia to x at 1.72 fF against ib to y at 1.09 fF |
+
+The difference therefore lies in the latch's pfet row or in the devices' own wiring, which these changes did not reach.
 
 ## Layout
 
