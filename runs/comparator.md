@@ -48,7 +48,7 @@ The inverters and the NOR gates cost 70.79 um2 (844.04 um2 against 773.25 um2) o
 | the inverters' nfet row with ob's fingers and straps on top | 4.79 fF, 4.12 fF | -0.775 |
 | the spines of ia and ib inside those of oa and ob | 4.77 fF, 4.12 fF | -3.175, with ia to x at 1.72 fF against ib to y at 1.09 fF |
 
-The difference therefore lies in the latch's pfet row or in the devices' own wiring, which these changes did not reach.
+Where the rest of the difference between the two couplings comes from was not found.
 
 ## Layout
 
