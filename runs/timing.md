@@ -75,4 +75,4 @@ Measured on 2026-12-22 on the 8-core AMD EPYC host shared with other work, at tt
 |---|---|---|---|
 | `estimator_dc`, one run alone, extracted | `taskset -c 1 ngspice -b run.sp` in a copy of signoff's run folder at tt | 1 | 66.4 s |
 
-One `estimator_dc` run is 48 transients of a phase 2 and a phase 1 each (six halvings of each of eight searches), with the bias, the estimator and two comparators extracted. About 6 s of it goes to reading the models, and each transient takes about 1.2 s, most of it in loading the devices. In `signoff run signoff/integrator.toml` the bench runs at tt, ss and ff and on 40 samples, about 43 x 66 s / 2 = 24 minutes on 2 cores. The comparator bench adds about 2.8 minutes (Comparator figures).
+One `estimator_dc` run is 48 transients of a phase 2 and a phase 1 each (six halvings of each of eight searches), with the bias, the estimator and two comparators extracted. About 6 s of it goes to reading the models, and each transient takes about 1.2 s, most of it in loading the devices. In `signoff run signoff/integrator.toml` the bench runs at tt, ss and ff and on 40 samples, about 43 x 66 s / 2 = 24 minutes on 2 cores. The comparator bench, at about 22 s a run since it measures the previous decision's effect, adds about 8 minutes (Comparator figures, Run time).
