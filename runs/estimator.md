@@ -107,6 +107,10 @@ Each row was extracted with `signoff extract` and run with the trip decks above.
 | 4. Bottom-plate gates of 1.0 um and 2.0 um | as row 3 | -10.1 mV to -13.0 mV at tt, -10.05 mV to -16.19 mV at ss, -40 C, 1.62 V | +9.4 mV to +11.5 mV at tt, +9.4 mV to +14.8 mV at ss, -40 C, 1.62 V |
 | 5. A met4 shield on vss between the merged plates' top plates | op 0.374 fF to un, on 0.380 fF to up, through the reset bank's neighbouring Z straps | not run | not run |
 | 6. Row op, on, up, un mirrored about the middle, reset bank of seven with a middle dummy, the shield between on and up | 0.044 fF between on and up, none between the others | see Trip points | see Trip points |
+| 7. `estimator_dc` with both comparators, half of its searches from previous levels at the far side | as row 6 | -45.3 mV at ss_cold (`make estimator-crossings`, every search then from the far side); an own run at ss, -40 C, 1.62 V read -39.1 mV from the far side and +23.4 mV from the trial's side | +42.2 mV at ss_cold |
+| 8. Bottom-plate gates of 2.0 um and 4.0 um (the design) | as row 6 | -14.1 mV with previous levels at the far side and +1.6 mV from the trial's side, at ss, -40 C, 1.62 V in an own run | the same |
+
+Rows 7 and 8 ran the whole bench with the comparator of its NAND set-reset latch. With it, each threshold also moved by about 18 mV at ff between a previous decision of 0 and of 1, which the comparator's inverters and NOR gates removed (Comparator figures, Previous decision). The table in Threshold figures is with that comparator and the gates of row 8.
 
 Every input that couples to one of the other comparator's inputs takes part of that input's swing, which its partner does not take, so both thresholds move. The same network on its schematic netlist at ss, -40 C and 1.62 V moved by up to 16.9 mV with 0.42 um and 0.84 um gates and by up to 2.3 mV with 1.0 um and 2.0 um gates on all three banks, which set the bottom-plate gates' size.
 
@@ -129,6 +133,42 @@ The post script `benches/estimator_trips.py` reads every trial from the run fold
 
 The bench runs with Gear's method, a time step of at most 5 ns, and breakpoints every 0.1 ns to 0.5 ns through the decision. On an earlier layout of the comparator at tt, the same deck with a step of at most 0.05 ns throughout (own ngspice run on the extracted netlists) read seven of the eight trip points the same and the eighth one bracket away (-492.19 mV against -495.31 mV).
 
+## Threshold figures
+
+These figures come from the integration branch of issue 13 at commit "estimator_dc: its threshold error is printed as it is" with the comparator of its inverters and NOR gates (Comparator figures, Previous decision), on the extracted netlists. tt, ss and ff come from `signoff sim signoff/integrator.toml estimator_dc --corner ss --samples 0` (and ff), the samples from `signoff sim signoff/integrator.toml estimator_dc --corner tt --samples 40`, which also runs tt, and the crossings from `make estimator-crossings` (one run a point), which read the same at tt, ss and ff. Each trip point is the middle of a 3.1 mV bracket, so a figure of 1.6 mV means the threshold lies within 3.1 mV of Vref.
+
+| Point | Over trip points (four searches) | Under trip points | threshold_error_mv |
+|---|---|---|---|
+| tt | 498.4, 495.3, 495.3, 495.3 mV | -495.3 mV in all four | 4.7 |
+| ss | 498.4 mV in all four | -498.4 mV in all four | 1.6 |
+| ff | 495.3, 492.2, 495.3, 492.2 mV | -492.2 mV in all four | 7.8 |
+| tt_cold (tt, 1.8 V, -40 C) | 495.3 mV in all four | -495.3 mV in all four | 4.7 |
+| tt_hot (tt, 1.8 V, 125 C) | 498.4, 495.3, 498.4, 495.3 mV | -498.4, -495.3, -495.3, -495.3 mV | 4.7 |
+| ss_cold (ss, 1.62 V, -40 C, res high) | 485.9, 507.8, 485.9, 507.8 mV | -485.9, -507.8, -485.9, -507.8 mV | 14.1 |
+| ff_hot (ff, 1.62 V, 125 C, res low) | 498.4, 498.4, 498.4, 495.3 mV | -498.4, -498.4, -498.4, -495.3 mV | 4.7 |
+| ss_low (ss, 1.62 V, 125 C, res low) | 498.4 mV in all four | -498.4 mV in all four | 1.6 |
+| ff_high (ff, 1.98 V, -40 C, res high) | 495.3 mV in all four | -495.3, -492.2, -495.3, -495.3 mV | 7.8 |
+| 40 samples at tt | 454.7 to 517.2 mV, sigma 14.5 mV | -520.3 to -470.3 mV, sigma 10.9 mV | 1.6 to 45.3, sigma 9.2 |
+
+Both rows are met. `estimator_threshold_error` reads 7.8 mV at worst (ff), and `estimator_threshold_error_samples` 45.3 mV at worst (sample 10, whose over threshold trips at 454.7 mV), so the binding row has 4.7 mV to spare on the 40 samples. Three samples err by more than 30 mV. At ss_cold the over threshold trips 22 mV apart after previous levels at the far side (485.9 mV) and on the trial's side (507.8 mV), which is the phase-2 settling that the larger gates brought down from about 62 mV (see Changes tried). Every crossing is met.
+
+The samples spread more than the comparator's offset alone explains. The comparator's offset spreads by 2.07 mV sigma (Comparator figures), and the extracted capacitors attenuate y + x by 26.45 fF over about 104 fF, which gives about 8 mV at the threshold. The trip points spread by 10.9 mV to 14.5 mV. The comparator's input capacitance in the hand comparison below is only 2/3 Cox W L of its input device and leaves out the Miller capacitance of its gate to the preamplifier's output, so the attenuation is likely nearer 0.2. The spread was not broken down further.
+
+The estimator loads each side of the integrator's output with two MIM units in series with their top plates, and the load measured in phase 1 was about 100 fF a side on the layout with the smaller gates (see Load in phase 1). It loads the output only in phase 1, when the OTA holds it, and not in phase 2, when it settles.
+
+## Hand comparison
+
+`make hand-estimator` extracts the estimator (`signoff extract`), runs the comparator bench and `estimator_dc` at tt without mismatch, and computes each trip point with `benches/hand/estimator_threshold.py` from charge conservation on each comparator input. The script reads every capacitor of the extracted netlist, takes each MIM unit as 2 fF/um2 over its side grown by 0.15 um (MIM array figures, Hand comparison), adds the comparator's input as 2/3 Cox W L of its input device (44.4 fF), and uses the comparator's offset at tt (-0.475 mV). The two thresholds come out of the capacitances to the bottom plates, which move between the reset and the decision, and the phase-2 levels vcm and vrefn.
+
+| Search | Over, by hand | Over, estimator_dc | Under, by hand | Under, estimator_dc |
+|---|---|---|---|---|
+| y alone | 498.37 mV | 498.44 mV | -498.02 mV | -495.31 mV |
+| x alone | 497.60 mV | 495.31 mV | -497.48 mV | -495.31 mV |
+| both of the sum's sign | 497.98 mV | 495.31 mV | -497.75 mV | -495.31 mV |
+| both, y at the far side | 496.82 mV | 495.31 mV | -496.94 mV | -495.31 mV |
+
+Every bench figure lies within 2.7 mV of the hand figure, inside one bracket of the search. A threshold of the wrong sign (a swapped vcm and vrefn) would differ by 1 V, and a capacitor of twice the size by about 0.25 V in the x-alone search.
+
 ## Not done
 
-The comparators, `estimator_dc`, the mismatch samples, the block's corners with the resistor and capacitor settings, the crossings and the hand check of issue 13 were not run here. The load figures were read at tt only.
+The load figures were not measured again on the layout with the larger gates, and they were read at tt only. The runs did not keep the temperature coefficients of res_xhigh_po, which ngspice drops (design review N3), so the comparator's preamplifier runs with the kit's resistor model at every point. The spread over the samples was not broken down by device.
