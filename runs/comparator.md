@@ -121,7 +121,7 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po (design rev
 | Latch input device, 2 fingers of 4 um by 0.5 um | 2.80 mV a finger | 0.30 mV a side (over the gain of 6.57) |
 | Both sides | | 2.21 mV |
 
-The 40 samples above spread by 2.11 mV, 0.95 times the hand figure. The cross-coupled devices of the latch are left out of the hand figure, because their part depends on the regeneration and not on an operating point.
+The 40 samples above spread by 2.07 mV, 0.94 times the hand figure (2.11 mV on the first circuit, before the inverters and NOR gates). On the new circuit `make hand-comparator` prints the same 2.21 mV, since the preamplifier and the latch inputs did not change. The cross-coupled devices of the latch are left out of the hand figure, because their part depends on the regeneration and not on an operating point.
 
 ## Run time
 
