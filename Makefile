@@ -29,7 +29,7 @@ test: unit check-rings signoff bias-temperature check-stress
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 
 # Layout: Magic writes build/mag/CELL.mag and build/gds/CELL.gds
 build/gds/%.gds: layout/cells/%.tcl $(LEYDEN) $(wildcard sizing/*.tcl)
@@ -117,7 +117,7 @@ ota-stacks:
 	@$(PYTHON) benches/study/ota_stacks.py --folder build/ota_stacks
 
 # Outside CI: the OTA's benches at the corners and crossings, no samples
-ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice
+ota-crossings: build/gds/bias.gds build/gds/ota.gds build/netlist/bias.spice build/netlist/ota.spice build/netlist/bias_branches.spice
 	@for bench in ota_dc ota_step; do \
 		signoff sim signoff/ota_crossings.toml $$bench --samples 0 || exit 1; \
 	done
@@ -131,11 +131,11 @@ estimator-crossings: $(foreach cell,bias comparator estimator,build/gds/$(cell).
 	@signoff sim signoff/estimator_crossings.toml estimator_dc --samples 0
 
 # Outside CI: the bias with the kit's resistor model at the crossings
-bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-crossings: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_crossings.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_crossings.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
-bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice
+bias-temperature: build/gds/bias.gds build/netlist/bias.spice build/netlist/bias_replica.spice build/netlist/bias_branches.spice
 	@start=$$(date +%s); signoff run signoff/bias_temperature.toml; status=$$?; \
 		echo "wall time of signoff run signoff/bias_temperature.toml: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
