@@ -150,23 +150,18 @@ proc ring_point {box kind side at} {
         bottom { return [list $at [format %.3f [expr {$y0 + $inset}]]] }
     }
 }
-proc middle {box axis} {
-    lassign $box x0 y0 x1 y1
-    set value [expr {$axis eq "x" ? ($x0 + $x1) / 2.0 : ($y0 + $y1) / 2.0}]
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
 
 # The tap down to the pfet ring, A and B over to the spines of pa and pb,
 # and the loads' ring on met4 down to the nfet ring. Both runs are level
 # with the heads, so A must lie left of pa's spine and B right of pb's.
 set spines [dict get $drawn spines]
-leyden::wire -from $tap -from_layer m1 -to [ring_point [dict get $guard(n) bbox] n top [middle $tap x]] -to_layer m1 -layer m2
+leyden::wire -from $tap -from_layer m1 -to [ring_point [dict get $guard(n) bbox] n top [leyden::middle $tap x]] -to_layer m1 -layer m2
 set runs {}
 foreach pin {A B} net {pa pb} {
     lassign [leyden::box_um [dict get $spines $net]] sx0 - sx1 sy1
-    set x [middle [list $sx0 0 $sx1 0] x]
+    set x [leyden::middle [list $sx0 0 $sx1 0] x]
     set from [dict get $loads pins $pin]
-    lappend runs [lsort -real [list [middle $from x] $x]]
+    lappend runs [lsort -real [list [leyden::middle $from x] $x]]
     leyden::wire -from $from -from_layer m1 -to [list $x [format %.3f [expr {$sy1 - 0.2}]]] -layer m3 -bend hv
 }
 if {[lindex $runs 0 1] + 0.6 > [lindex $runs 1 0]} {

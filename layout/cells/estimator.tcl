@@ -42,31 +42,19 @@ set tops {op on up un}
 # do not overlap share a level
 array set node_level {xa 2 xb 3 yun 3 yop 4 yon 4 yup 4}
 
-# Centre of a box along an axis, on the grid
-proc middle {box axis} {
-    lassign $box x0 y0 x1 y1
-    set value [expr {$axis eq "x" ? ($x0 + $x1) / 2.0 : ($y0 + $y1) / 2.0}]
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
 
 # Round a value to the grid
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Paint a box given in um
-proc paint_box {layer box} {
-    lassign [lmap value $box {format %.3f $value}] x0 y0 x1 y1
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 # A met3 leg: paint it and keep it for the spacing check at the end
 set legs {}
 proc leg {net x0 y0 y1} {
     global legs leg_width
     set box [list $x0 [grid [expr {min($y0, $y1)}]] [grid [expr {$x0 + $leg_width}]] [grid [expr {max($y0, $y1)}]]]
-    paint_box m3 $box
+    leyden::paint_box m3 $box
     lappend legs [list $net $box]
 }
 
@@ -74,7 +62,7 @@ proc leg {net x0 y0 y1} {
 proc leg_via {x0 y layer} {
     global leg_width
     set box [list $x0 [grid [expr {$y - 0.3}]] [grid [expr {$x0 + $leg_width}]] [grid [expr {$y + 0.3}]]]
-    leyden::wire -from $box -from_layer m3 -to [list [middle $box x] $y] -layer $layer -along y -width 0.3
+    leyden::wire -from $box -from_layer m3 -to [list [leyden::middle $box x] $y] -layer $layer -along y -width 0.3
 }
 
 # A met2 track at height y from x0 to x1
@@ -118,7 +106,7 @@ foreach net {yp yn xp xn} {
 foreach k {1 2 3 4 5 6} {
     lassign [spine phi1d Z$k] x0 - x1 y1
     lassign [spine phi2d Z$k] - y0
-    paint_box m3 [list $x0 $y1 $x1 $y0]
+    leyden::paint_box m3 [list $x0 $y1 $x1 $y0]
 }
 
 # Level tracks over phi2d, each A spine up to its own
@@ -170,7 +158,7 @@ foreach {name top node} $caps {
     set drawn [leyden::mim_plain -units 1 -unit $unit -origin [list $x $plate_y]]
     if {$node eq $previous} {
         lassign [dict get [lindex $drawn_caps end] bbox] - y0 x0 y1
-        paint_box m3 [list $x0 $y0 [lindex [dict get $drawn bbox] 0] $y1]
+        leyden::paint_box m3 [list $x0 $y0 [lindex [dict get $drawn bbox] 0] $y1]
         set sheet_edge [lindex [dict get [lindex $drawn_caps end] cap] 2]
         lappend shields [grid [expr {($sheet_edge + [lindex [dict get $drawn cap] 0]) / 2.0}]]
     }
@@ -183,7 +171,7 @@ lassign [dict get [lindex $drawn_caps 0] cap] - capm_bottom - capm_top
 set y_bar [grid [expr {$capm_bottom - 0.7}]]
 set shield_half [expr {$shield_width / 2}]
 foreach xs $shields {
-    paint_box m4 [list [grid [expr {$xs - $shield_half}]] [grid [expr {$y_bar - $shield_half}]] \
+    leyden::paint_box m4 [list [grid [expr {$xs - $shield_half}]] [grid [expr {$y_bar - $shield_half}]] \
         [grid [expr {$xs + $shield_half}]] $capm_top]
 }
 set rail_x [grid [expr {[lindex [lindex [dict get $phi2d straps vss] 0] 0] + 1.0}]]
@@ -228,7 +216,7 @@ foreach {name top node} $caps drawn $drawn_caps {
     set y $y_node($node_level($node))
     lassign [dict get $drawn bbox] - py0
     leg $node $x0 [expr {$y - 0.3}] $py0
-    paint_box m3 [list $x0 $py0 [grid [expr {$x0 + $leg_width}]] [grid [expr {$py0 + 0.3}]]]
+    leyden::paint_box m3 [list $x0 $py0 [grid [expr {$x0 + $leg_width}]] [grid [expr {$py0 + 0.3}]]]
     leg_via $x0 $y m2
     dict lappend reach $node [expr {$x0 + $leg_width / 2}]
 }
@@ -259,7 +247,7 @@ foreach {name top node} $caps drawn $drawn_caps {
 foreach top $tops {
     lassign [dict get $sheets $top] first second
     lassign $first - y0 x0 y1
-    paint_box m4 [list $x0 $y0 [lindex $second 0] $y1]
+    leyden::paint_box m4 [list $x0 $y0 [lindex $second 0] $y1]
     dict set join_x $top [grid [expr {($x0 + [lindex $second 0]) / 2.0}]]
     dict set join_y $top [grid [expr {$y1 - 0.5}]]
 }
@@ -280,7 +268,7 @@ set dummies {1 4 7}
 set probed [leyden::probe [linsert $reset_call end -origin {0 0}]]
 set z_mean 0.0
 foreach k $reset_gates {
-    set z_mean [expr {$z_mean + [middle [dict get $probed spines Z$k] x] / 4.0}]
+    set z_mean [expr {$z_mean + [leyden::middle [dict get $probed spines Z$k] x] / 4.0}]
 }
 lassign [dict get [lindex $drawn_caps 0] bbox] row_x0
 lassign [dict get [lindex $drawn_caps end] bbox] - - row_x1
@@ -295,7 +283,7 @@ foreach top $tops k $reset_gates y [list $y_outer $y_inner $y_inner $y_outer] {
     set box [list $x0 [grid [expr {$y - 0.3}]] $x1 [grid [expr {$y + 0.3}]]]
     leyden::wire -from $box -from_layer m3 -to [list [dict get $join_x $top] [dict get $join_y $top]] \
         -layer m4 -along y -width 0.5
-    paint_box m3 [list $x0 $y1 $x1 $cell_top]
+    leyden::paint_box m3 [list $x0 $y1 $x1 $cell_top]
     dict set pin_box $top [list $x0 [grid [expr {$cell_top - 0.5}]] $x1 $cell_top]
 }
 
@@ -304,14 +292,14 @@ foreach top $tops k $reset_gates y [list $y_outer $y_inner $y_inner $y_outer] {
 foreach k $dummies {
     lassign [spine phi2 A$k] - ay0 ax1 ay1
     lassign [spine phi2 Z$k] zx0 zy0
-    paint_box m3 [list $ax1 $zy0 $zx0 $ay1]
+    leyden::paint_box m3 [list $ax1 $zy0 $zx0 $ay1]
 }
 
 # vcmi: the reset bank's A straps joined along its pfet row
 foreach k {1 2 3 4 5 6} {
     set this [lindex [dict get $phi2 straps A$k] 0]
     set next [lindex [dict get $phi2 straps A[expr {$k + 1}]] 0]
-    paint_box m2 [list [lindex $this 2] [lindex $this 1] [lindex $next 0] [lindex $this 3]]
+    leyden::paint_box m2 [list [lindex $this 2] [lindex $this 1] [lindex $next 0] [lindex $this 3]]
 }
 
 # Supply rails on met4: vdd on each bank's pin, vss on its strap 1 um in

@@ -33,12 +33,6 @@ proc strap {drawn net {which 0}} {
     return [lindex [dict get $drawn straps $net] $which]
 }
 
-# Centre of a box along an axis, on the grid
-proc middle {box axis} {
-    lassign $box x0 y0 x1 y1
-    set value [expr {$axis eq "x" ? ($x0 + $x1) / 2.0 : ($y0 + $y1) / 2.0}]
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
 
 # A box whose lower left corner is x y, for place to align a result's top
 # left corner on
@@ -46,12 +40,6 @@ proc corner {x y} {
     return [list $x $y [format %.3f [expr {$x + 0.005}]] [format %.3f [expr {$y + 0.005}]]]
 }
 
-# Paint a box given in um
-proc paint_box {layer box} {
-    lassign [lmap value $box {format %.3f $value}] x0 y0 x1 y1
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 # The part of a mos gate bar that a via may land on: the via's height up
 # from the bar's lower edge, so that it overhangs away from the drain strap
@@ -78,7 +66,7 @@ proc tie_left {strap ring} {
     lassign [dict get $ring bbox] x0
     set inset [expr {0.115 + ([dict get $ring kind] eq "n" ? [leyden::rule difftap.10] : 0)}]
     set x [format %.3f [expr {$x0 + $inset}]]
-    leyden::wire -from [left_end $strap] -from_layer m2 -to [list $x [middle $strap y]] -to_layer m1 -layer m2
+    leyden::wire -from [left_end $strap] -from_layer m2 -to [list $x [leyden::middle $strap y]] -to_layer m1 -layer m2
 }
 
 # A point on a ring's side, on the middle of its contacts
@@ -161,7 +149,7 @@ proc bank_strap {bank net {nth 0}} {
 # Join the banks' nwells, which lie closer than nwell.2a
 lassign [dict get $phi2 rings n] - wy0 wx0
 lassign [dict get $phi1 rings n] wx1 - - wy1
-paint_box nwell [list $wx0 $wy0 $wx1 $wy1]
+leyden::paint_box nwell [list $wx0 $wy0 $wx1 $wy1]
 
 # Sinks right of the banks, two rows under the tail and the pair
 set sinks [leyden::place [list leyden::nmos_mirror -w $ota(wn) -l $ota(ln) -lc $ota(lnc) \
@@ -195,9 +183,9 @@ if {$plate_y < $sy0} {
 }
 proc cap_pair {bank left_sheet right_sheet} {
     global plate margin plate_y ota
-    set x [expr {[middle [spine $bank {*}$left_sheet] x] + $margin - $plate}]
+    set x [expr {[leyden::middle [spine $bank {*}$left_sheet] x] + $margin - $plate}]
     set left [leyden::mim_plain -units 1 -unit $ota(cunit) -origin [list [format %.3f $x] $plate_y]]
-    set x [expr {[middle [spine $bank {*}$right_sheet] x] - $margin}]
+    set x [expr {[leyden::middle [spine $bank {*}$right_sheet] x] - $margin}]
     set right [leyden::mim_plain -units 1 -unit $ota(cunit) -origin [list [format %.3f $x] $plate_y]]
     return [list $left $right]
 }
@@ -209,13 +197,13 @@ lassign [cap_pair phi1 crpt crnt] crp crn
 proc plate_spine {spine cap} {
     lassign $spine x0 y0 x1
     set y [format %.3f [expr {[lindex [dict get $cap bbox] 3] - 0.3}]]
-    paint_box m3 [list $x0 $y $x1 $y0]
+    leyden::paint_box m3 [list $x0 $y $x1 $y0]
 }
 proc sheet_spine {spine cap} {
     lassign $spine x0 y0 x1
     set foot [list $x0 $y0 $x1 [format %.3f [expr {$y0 + 0.5}]]]
     set y [format %.3f [expr {[lindex [dict get $cap cap] 3] - 0.3}]]
-    leyden::wire -from $foot -from_layer m3 -to [list [middle $foot x] $y] -layer m4 -width 0.33 -along y
+    leyden::wire -from $foot -from_layer m3 -to [list [leyden::middle $foot x] $y] -layer m4 -width 0.33 -along y
 }
 plate_spine [spine phi2 outp] $ccp
 sheet_spine [spine phi2 cmfb 0] $ccp
@@ -233,18 +221,18 @@ plate_spine [spine phi1 crnb] $crn
 # as there is beyond CCn before the refresh plates.
 set sheet_p [dict get $ccp cap]
 set sheet_n [dict get $ccn cap]
-set y_bar [middle $sheet_p y]
+set y_bar [leyden::middle $sheet_p y]
 set axis [format %.3f [expr {([lindex $sheet_p 2] + [lindex $sheet_n 0]) / 2.0}]]
 leyden::wire -from [list [lindex $sheet_p 2] $y_bar] -to [list [lindex $sheet_n 0] $y_bar] -layer m4 -width 0.5
 set gate [strap $sinks G 1]
-set y_run [middle $gate y]
+set y_run [leyden::middle $gate y]
 set run_left [format %.3f [expr {[lindex [dict get $phi2 bbox] 0] + 0.15}]]
 leyden::wire -from [list $run_left $y_run] -to [left_end $gate] -to_layer m2 -layer m2 -width 0.28
 leyden::wire -from [list $axis $y_run] -from_layer m2 -to [list $axis $y_bar] -layer m4
 
 # Top mirror: S to its ring, and MPCD's ring to the mirror's on met1
 tie_left [strap $top S] [dict create kind n bbox [dict get $top bbox]]
-set y [middle [dict get $mpcd bbox] y]
+set y [leyden::middle [dict get $mpcd bbox] y]
 leyden::wire -from [ring_point [concat [dict get $top bbox] n] right $y] \
     -to [ring_point [concat [dict get $mpcd bbox] n] left $y] -layer m1
 
@@ -279,7 +267,7 @@ leyden::wire -from [dict get $mpcd pins D] -from_layer m1 -to [dict get $mpcd pi
 
 # A spine's met3 run on to a strap outside its bank
 proc spine_to {spine strap layer} {
-    set x [middle $spine x]
+    set x [leyden::middle $spine x]
     lassign $spine - y0 - y1
     lassign $strap - sy0
     set end [expr {$sy0 > $y1 ? $y1 : $y0}]
@@ -288,7 +276,7 @@ proc spine_to {spine strap layer} {
 
 # dt: T's drain to the tail diode and on to both dt gates of phi1
 set dt [spine phi1 dt 0]
-set x [middle $dt x]
+set x [leyden::middle $dt x]
 leyden::wire -from [on_strap [strap $top D_T] $x] -from_layer m2 -to [on_strap [strap $tail G] $x] -to_layer m2 -layer m3
 spine_to $dt [strap $tail G] m2
 spine_to [spine phi1 dt 1] [strap $tail G] m2
@@ -321,14 +309,14 @@ set tip [format %.3f [expr {$rise + ([llength $nets] - 1) * $track + 0.4}]]
 foreach bank {phi1 phi2} {
     foreach net $nets {
         lassign [spine $bank $net] x0 - x1 y1
-        paint_box m3 [list $x0 $y1 $x1 $tip]
+        leyden::paint_box m3 [list $x0 $y1 $x1 $tip]
     }
 }
 
 # phi1's second vocm spine rises with them, so that crnt and crnb have a
 # spine between them as crpb and crpt have dt's
 lassign [spine phi1 vocm 1] x0 - x1 y1
-paint_box m3 [list $x0 $y1 $x1 $tip]
+leyden::paint_box m3 [list $x0 $y1 $x1 $tip]
 
 foreach net $nets k {0 1 2 3} {
     set y [format %.3f [expr {$rise + $k * $track}]]
@@ -336,7 +324,7 @@ foreach net $nets k {0 1 2 3} {
     foreach bank {phi1 phi2} {
         lassign [spine $bank $net] x0 - x1
         leyden::wire -from [list $x0 [format %.3f [expr {$y - 0.2}]] $x1 [format %.3f [expr {$y + 0.2}]]] \
-            -from_layer m3 -to [list [middle [spine $bank $net] x] $y] -layer m4 -along y
+            -from_layer m3 -to [list [leyden::middle [spine $bank $net] x] $y] -layer m4 -along y
     }
 }
 
@@ -347,14 +335,14 @@ foreach bank {phi1 phi2} {
     set x [format %.3f [expr {[lindex $supply 0] + 1.2}]]
     leyden::wire -from [on_strap [strap $top S] $x] -from_layer m2 -to [on_strap $supply $x] -to_layer m2 -layer m3
 }
-leyden::wire -from [ring_point [concat [dict get $mpcd bbox] n] right [middle [dict get $mpcd bbox] y]] -from_layer m1 \
+leyden::wire -from [ring_point [concat [dict get $mpcd bbox] n] right [leyden::middle [dict get $mpcd bbox] y]] -from_layer m1 \
     -to [dict get $rp pins A] -to_layer m1 -layer m2
 
 # Replica resistors: rn from MNCD's source down to RN, RN's far end to its
 # ring; rp from RP's far end up to MPCD's source, on met3 across vdd
 leyden::wire -from [dict get $mncd pins S] -from_layer m1 -to [dict get $rn pins A] -to_layer m1 -layer m2 -width 0.32
 lassign [dict get $rn bbox] nx0 ny0
-leyden::wire -from [dict get $rn pins B] -from_layer m1 -to [list [middle [dict get $rn pins B] x] [format %.3f [expr {$ny0 + 0.115}]]] -layer m1
+leyden::wire -from [dict get $rn pins B] -from_layer m1 -to [list [leyden::middle [dict get $rn pins B] x] [format %.3f [expr {$ny0 + 0.115}]]] -layer m1
 leyden::wire -from [dict get $rp pins B] -from_layer m1 -to [dict get $mpcd pins S] -to_layer m1 -layer m3 -bend vh
 
 # Join the p-tap rings on met1 across their gaps
@@ -368,12 +356,12 @@ proc link_across {left right y} {
     set x1 [format %.3f [expr {[lindex $right 0] + 0.115}]]
     leyden::wire -from [list $x0 $y] -to [list $x1 $y] -layer m1
 }
-set y [middle [dict get $pair bbox] y]
+set y [leyden::middle [dict get $pair bbox] y]
 link_across [dict get $tail bbox] [dict get $pair bbox] $y
-link_across [dict get $pair bbox] [dict get $mncd bbox] [middle [dict get $mncd bbox] y]
+link_across [dict get $pair bbox] [dict get $mncd bbox] [leyden::middle [dict get $mncd bbox] y]
 link [dict get $sinks bbox] [dict get $tail bbox] [format %.3f [expr {$sx0 + 8.0}]]
 link [dict get $sinks bbox] [dict get $pair bbox] [format %.3f [expr {$qx0 + 8.0}]]
-set y [middle [dict get $phi1 rings p] y]
+set y [leyden::middle [dict get $phi1 rings p] y]
 link_across [dict get $phi2 rings p] [dict get $phi1 rings p] $y
 link_across [dict get $phi1 rings p] [dict get $sinks bbox] $y
 link_across [dict get $sinks bbox] [dict get $rn bbox] [format %.3f [expr {$sy0 + 0.115}]]

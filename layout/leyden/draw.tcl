@@ -29,6 +29,21 @@ proc leyden::paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Centre of a box given in um along x or y, on the grid
+proc leyden::middle {box axis} {
+    variable grid_um
+    lassign $box x0 y0 x1 y1
+    set value [expr {$axis eq "x" ? ($x0 + $x1) / 2.0 : ($y0 + $y1) / 2.0}]
+    return [format %.3f [expr {round($value / $grid_um) * $grid_um}]]
+}
+
+# Paint one rectangle given in um
+proc leyden::paint_box {layer box} {
+    lassign [lmap value $box {format %.3f $value}] x0 y0 x1 y1
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
 # Grow a box by d steps on every side
 proc leyden::grow {box d} {
     lassign $box x0 y0 x1 y1
